@@ -1,0 +1,1 @@
+"""Ebesync measurement and model code."""
