@@ -32,7 +32,7 @@ clean:
 # the project's test command: unit tests, build, then sign-off on every configuration
 test: all
 	python3 -m pytest -q tests
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	@mkdir -p build; status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt || status=1; \
 	done; \
 	echo "pending items:"; cat signoff/pending; exit $$status
