@@ -1,0 +1,42 @@
+* the tester's three starts: zero detune, then +dv_state and -dv_state on the outer elements
+.include spice/seq_cosim.spice
+
+.param t_start1=100n t_state=540n t_stop=1.72u
+.param t_det2='t_start1+t_state-20n' t_det3='t_start1+2*t_state-20n'
+
+* 50 MHz clock, reset from t = 0, each start held until done has fallen
+Vclk clkx 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+Rclk clkx clk 50
+Vrst rstx 0 pwl(0 0 60n 0 60.2n {vdd})
+Rrst rstx rst_n 50
+Vstart startx 0 pwl(0 0 {t_start1} 0 {t_start1+200p} {vdd} {t_start1+100n} {vdd} {t_start1+100.2n} 0
++ {t_start1+t_state} 0 {t_start1+t_state+200p} {vdd} {t_start1+t_state+100n} {vdd} {t_start1+t_state+100.2n} 0
++ {t_start1+2*t_state} 0 {t_start1+2*t_state+200p} {vdd} {t_start1+2*t_state+100n} {vdd} {t_start1+2*t_state+100.2n} 0)
+Rstart startx start 50
+Vtune vtunex 0 0.9
+Vdet1 vdet1x 0 pwl(0 {vdetc} {t_det2} {vdetc} {t_det2+1n} {vdetc+dv_state} {t_det3} {vdetc+dv_state} {t_det3+1n} {vdetc-dv_state})
+Vdet4 vdet4x 0 pwl(0 {vdetc} {t_det2} {vdetc} {t_det2+1n} {vdetc-dv_state} {t_det3} {vdetc-dv_state} {t_det3+1n} {vdetc+dv_state})
+
+xseq vdd vssi clk rst_n start sel0 sel1 mux_en sample done seq_cosim
+Csample sample 0 100f
+Cdone done 0 100f
+
+.save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) v(tp)
+.save v(xdut.pd12) v(xdut.pd23) v(xdut.pd34) v(sample) v(done) v(sel0) v(sel1) v(mux_en) i(vsupply)
+.tran 4p {t_stop} 0 4p
+
+.control
+set num_threads=1
+run
+let d1 = v(out1p) - v(out1n)
+let d2 = v(out2p) - v(out2n)
+let d3 = v(out3p) - v(out3n)
+let d4 = v(out4p) - v(out4n)
+let pd12 = v(xdut.pd12)
+let pd23 = v(xdut.pd23)
+let pd34 = v(xdut.pd34)
+let supply = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt d1 d2 d3 d4 tp pd12 pd23 pd34 sample done sel0 sel1 mux_en supply
+.endc

@@ -1,0 +1,49 @@
+* startup: enable to 90% amplitude and to lock, with independent seeds and with element 3 inverted
+.param t_en=20n
+.include benches/array_sources.inc
+
+.param t_stop=440n
+Vtune vtunex 0 0.9
+Vdet1 vdet1x 0 {vdetc}
+Vdet4 vdet4x 0 {vdetc}
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vmuxen mux_en 0 0
+
+.save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) v(xdut.nb) v(vssi)
+.save v(xdut.x1.tp) v(xdut.x1.tn) v(xdut.x2.tp) v(xdut.x2.tn) v(xdut.x3.tp) v(xdut.x3.tn) v(xdut.x4.tp) v(xdut.x4.tn)
+.tran 4p {t_stop} 0 4p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let d1 = v(out1p) - v(out1n)
+let d2 = v(out2p) - v(out2n)
+let d3 = v(out3p) - v(out3n)
+let d4 = v(out4p) - v(out4n)
+let rail = v(xdut.nb) - v(vssi)
+let tank1 = v(xdut.x1.tp) - v(xdut.x1.tn)
+let tank2 = v(xdut.x2.tp) - v(xdut.x2.tn)
+let tank3 = v(xdut.x3.tp) - v(xdut.x3.tn)
+let tank4 = v(xdut.x4.tp) - v(xdut.x4.tn)
+wrdata waves.txt d1 d2 d3 d4 rail tank1 tank2 tank3 tank4
+
+* one noise stream for all four, element 3 inverted
+alterparam kick_share=1
+alterparam kick_pol3=-1
+reset
+run
+let d1 = v(out1p) - v(out1n)
+let d2 = v(out2p) - v(out2n)
+let d3 = v(out3p) - v(out3n)
+let d4 = v(out4p) - v(out4n)
+let rail = v(xdut.nb) - v(vssi)
+let tank1 = v(xdut.x1.tp) - v(xdut.x1.tn)
+let tank2 = v(xdut.x2.tp) - v(xdut.x2.tn)
+let tank3 = v(xdut.x3.tp) - v(xdut.x3.tn)
+let tank4 = v(xdut.x4.tp) - v(xdut.x4.tn)
+wrdata waves_inverted.txt d1 d2 d3 d4 rail tank1 tank2 tank3 tank4
+.endc
+.end

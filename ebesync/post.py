@@ -1,0 +1,301 @@
+"""Figures of the array benches, from the waveforms that each deck writes into its run folder.
+
+Each deck writes waves.txt (wrdata with wr_singlescale and wr_vecnames) and states its schedule as
+.param t_* lines. A figure is printed only from a measurement made in this run; a failed one ends the
+run with an error.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import phase
+
+OUTPUTS = ["d1", "d2", "d3", "d4"]
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+READ_TOLERANCE = 0.01
+RAIL_TOLERANCE = 0.1
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise phase.MeasurementError(f"{text!r} is not a number")
+    return float(match[1]) * SCALES.get(match[2] or "", 1.0)
+
+
+def schedule(deck):
+    """The deck's numeric .param values; the last definition wins, as in ngspice."""
+    found = {}
+    for line in Path(deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s'{}]+)(?=\s|$)", line[6:]):
+                try:
+                    found[name.lower()] = number(value)
+                except phase.MeasurementError:
+                    continue
+    return found
+
+
+def need(params, name):
+    if name not in params:
+        raise phase.MeasurementError(f"the deck sets no numeric .param {name}")
+    return params[name]
+
+
+class Run:
+    def __init__(self, folder, extra=(), waves="waves.txt", deck="run.sp"):
+        self.folder = Path(folder)
+        self.extra = list(extra)
+        self.params = schedule(self.folder / deck)
+        self.waves = phase.read_wrdata(self.folder / waves, OUTPUTS + list(extra))
+        self.time = self.waves["time"]
+
+    def state(self, stop):
+        return phase.state(self.time, [self.waves[name] for name in OUTPUTS], stop)
+
+    def average(self, name, start, stop):
+        inside = (self.time >= start) & (self.time <= stop)
+        if inside.sum() < 10:
+            raise phase.MeasurementError(f"too few points of {name} between {start:.4g} and {stop:.4g} s")
+        return float(np.trapezoid(self.waves[name][inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0]))
+
+
+def show(lines):
+    print("\n".join(lines), flush=True)
+
+
+def edges(time, signal, level):
+    """Rising and falling crossings of a logic signal through level."""
+    rising = phase.rising_crossings(time, signal, level)
+    falling = phase.rising_crossings(time, -signal, -level)
+    return rising, falling
+
+
+def pulses(time, signal, level):
+    """(start, end) of each complete high pulse."""
+    rising, falling = edges(time, signal, level)
+    found = []
+    for start in rising:
+        after = falling[falling > start]
+        if len(after):
+            found.append((float(start), float(after[0])))
+    return found
+
+
+def envelope(time, signal, period):
+    """Peak of |signal| in consecutive windows of one period, at each window's end."""
+    stops, peaks = [], []
+    start = time[0]
+    while start + period <= time[-1]:
+        inside = (time >= start) & (time < start + period)
+        if inside.any():
+            stops.append(start + period)
+            peaks.append(float(np.max(np.abs(signal[inside]))))
+        start += period
+    if len(peaks) < 10:
+        raise phase.MeasurementError("run too short for an amplitude envelope")
+    return np.array(stops), np.array(peaks)
+
+
+def amplitudes(run, start, stop):
+    """Mean peak of each differential output over [start, stop]."""
+    period = 1.0 / run.state(stop).common
+    inside = (run.time >= start) & (run.time <= stop)
+    found = []
+    for name in OUTPUTS:
+        _, peaks = envelope(run.time[inside], run.waves[name][inside], period)
+        found.append(float(np.mean(peaks)))
+    return found
+
+
+def tune(run):
+    low, high = run.state(need(run.params, "t_lo_end")), run.state(need(run.params, "t_hi_end"))
+    show(low.describe("vtune0") + high.describe("vtune18"))
+    show([f"f_lo_ghz = {min(low.common, high.common) / 1e9:.5f}",
+          f"f_hi_ghz = {max(low.common, high.common) / 1e9:.5f}",
+          f"locked = {min(low.locked, high.locked)}"])
+
+
+def stair(run, prefix):
+    """States at the end of each level t_<prefix>1, t_<prefix>2, ... that the deck names."""
+    states, index = [], 1
+    while f"t_{prefix}{index}" in run.params:
+        states.append(run.state(run.params[f"t_{prefix}{index}"]))
+        index += 1
+    if not states:
+        raise phase.MeasurementError(f"the deck names no level t_{prefix}1")
+    return states
+
+
+def reach(states):
+    """Smallest step of the furthest level that kept all four locked, 0 where none did."""
+    locked = [found for found in states if found.all_locked]
+    if not locked:
+        return 0.0
+    furthest = max(locked, key=lambda found: abs(np.mean(found.steps)))
+    return abs(phase.smallest(furthest.steps))
+
+
+def steer(run):
+    zero = run.state(need(run.params, "t_zero"))
+    plus, minus = stair(run, "plus"), stair(run, "minus")
+    lines = zero.describe("zero")
+    for name, states in (("plus", plus), ("minus", minus)):
+        for index, found in enumerate(states, 1):
+            lines += found.describe(f"{name}{index}")
+    show(lines)
+    show([f"reach_plus_deg = {reach(plus):.3f}", f"reach_minus_deg = {reach(minus):.3f}",
+          f"reach_deg = {min(reach(plus), reach(minus)):.3f}"])
+
+
+def reads(run, starts=3):
+    """The sequencer's reads: each sample pulse with the detector it should show and what tp showed.
+
+    Returns (reads, problems); every read is (start, end, channel, tp, detector)."""
+    vdd = need(run.params, "vdd")
+    time, waves = run.time, run.waves
+    samples = pulses(time, waves["sample"], vdd / 2)
+    done_rises, _ = edges(time, waves["done"], vdd / 2)
+    problems = []
+    if len(samples) != 3 * starts:
+        problems.append(f"{len(samples)} sample pulses, {3 * starts} expected")
+    if len(done_rises) != starts:
+        problems.append(f"done rose {len(done_rises)} times, {starts} expected")
+    found = []
+    for index, (start, end) in enumerate(samples[:3 * starts]):
+        channel = index % 3
+        inside = (time >= start) & (time <= end)
+        if inside.sum() < 3:
+            problems.append(f"read {index}: too few points")
+            continue
+        for line in ("sel0", "sel1", "mux_en"):
+            level = waves[line][inside]
+            off = np.minimum(np.abs(level), np.abs(level - vdd)).max()
+            if off > RAIL_TOLERANCE * vdd:
+                problems.append(f"read {index}: {line} {off:.3f} V from a rail")
+        selected = int(np.median(waves["sel0"][inside]) > vdd / 2) + 2 * int(np.median(waves["sel1"][inside]) > vdd / 2)
+        if selected != channel:
+            problems.append(f"read {index}: mux on channel {selected}, {channel} expected")
+        if np.median(waves["mux_en"][inside]) < vdd / 2:
+            problems.append(f"read {index}: mux disabled")
+        detector = ["pd12", "pd23", "pd34"][channel]
+        pin = run.average("tp", start, end)
+        level = run.average(detector, start, end)
+        found.append((start, end, channel, pin, level))
+        if abs(pin - level) > READ_TOLERANCE * abs(level):
+            problems.append(f"read {index}: tp {pin:.5f} V against {detector} {level:.5f} V")
+    return found, problems
+
+
+def phase_from_level(ratio):
+    """Phase magnitude in degrees from a pair's level over its zero-detune level: the quadrature
+    detector sits mid-slope at zero phase and its triangle law moves by V0 every 90 degrees."""
+    return abs(90.0 * (1.0 - ratio))
+
+
+def system(run):
+    vdd = need(run.params, "vdd")
+    found, problems = reads(run)
+    lines = []
+    for index, (start, end, channel, pin, level) in enumerate(found):
+        lines.append(f"read{index + 1}_tp_v = {pin:.5f}")
+        lines.append(f"read{index + 1}_err_pct = {100 * abs(pin - level) / abs(level):.4f}")
+    states = []
+    for name, index in (("zero", 2), ("plus", 5), ("minus", 8)):
+        if index < len(found):
+            states.append(run.state(found[index][1]))
+            lines += states[-1].describe(name)
+    show(lines)
+    for problem in problems:
+        show([f"* system: {problem}"])
+    complete = not problems and len(states) == 3
+    locked = min(found.locked for found in states) if complete else 0
+    power = run.average("supply", need(run.params, "t_start1"), run.time[-1]) * vdd
+    show([f"sequence_ok = {int(complete)}", f"power_mw = {power * 1e3:.3f}", f"locked = {locked}"])
+
+
+def startup(run):
+    show(["* startup: case with independent seeds"])
+    first = startup_case(run, "")
+    show(["* startup: case with element 3 seeded in inverted polarity"])
+    second = startup_case(Run(run.folder, extra=run.extra, waves="waves_inverted.txt"), "inverted_")
+    t90 = max(first[0], second[0])
+    amp = min(first[1], second[1])
+    tlock = max(first[2], second[2])
+    show([f"t90_ns = {t90:.3f}", f"amp_vpk = {amp:.4f}", f"tlock_ns = {tlock:.3f}"])
+
+
+def startup_case(run, prefix):
+    t_en = need(run.params, "t_en")
+    time, waves = run.time, run.waves
+    pre = run.average("rail", t_en - 20e-9, t_en)
+    after = time > t_en
+    step = float(np.max(np.abs(waves["rail"][after] - pre)))
+    settled = abs(run.average("rail", time[-1] - 50e-9, time[-1]) - pre)
+    lines = [f"{prefix}rail_step_pct = {100 * step / pre:.4f}", f"{prefix}rail_settle_pct = {100 * settled / pre:.4f}"]
+    final_state = run.state(time[-1])
+    period = 1.0 / final_state.common
+    t90s, amplitudes = [], []
+    for index in range(1, 5):
+        stops, peaks = envelope(time, waves[f"tank{index}"], period)
+        final = float(np.mean(peaks[stops > time[-1] - 50e-9]))
+        above = np.nonzero((peaks >= 0.9 * final) & (stops > t_en))[0]
+        if not len(above):
+            raise phase.MeasurementError(f"element {index} never reaches 90% of its final amplitude")
+        t90s.append((stops[above[0]] - t_en) * 1e9)
+        amplitudes.append(final)
+        lines.append(f"{prefix}amp{index}_vpk = {final:.4f}")
+        lines.append(f"{prefix}t90_{index}_ns = {t90s[-1]:.3f}")
+    show(lines)
+    if settled / pre > 1e-3:
+        raise phase.MeasurementError(f"the bias rail has not settled ({100 * settled / pre:.3f}% off), so no final amplitude")
+    tlock = lock_time(run, t_en)
+    show([f"{prefix}tlock_ns = {tlock:.3f}"])
+    return max(t90s), min(amplitudes), tlock
+
+
+def lock_time(run, t_en, step=5e-9):
+    """Time after enable from which every 50 ns window to the end of the run shows all four locked."""
+    stops = np.arange(run.time[-1], t_en + phase.LOCK_WINDOW, -step)
+    first = None
+    for stop in stops:
+        try:
+            found = run.state(stop)
+        except phase.MeasurementError:
+            break
+        if not found.all_locked:
+            break
+        first = stop
+    if first is None:
+        raise phase.MeasurementError("the array is not locked at the end of the run")
+    return (first - t_en) * 1e9
+
+
+EXTRA = {
+    "tune": [],
+    "steer": [],
+    "system": ["tp", "pd12", "pd23", "pd34", "sample", "done", "sel0", "sel1", "mux_en", "supply"],
+    "startup": ["rail", "tank1", "tank2", "tank3", "tank4"],
+}
+
+
+def main(argv=None):
+    argv = argv or sys.argv[1:]
+    benches = {"tune": tune, "steer": steer, "system": system, "startup": startup}
+    if len(argv) != 1 or argv[0] not in benches:
+        raise SystemExit(f"usage: python3 -m ebesync.post {'|'.join(benches)}")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        run = Run(folder, extra=EXTRA[argv[0]])
+        benches[argv[0]](run)
+    except phase.MeasurementError as error:
+        print(f"Error: measurement failed: {error}")
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,310 @@
+"""Array benches that search: each writes its own decks around the signoff header and netlist and runs ngspice.
+
+Every trial is a transient of the whole array from enable, with seeded tank noise. The first trial's detune
+comes from a York prediction, sin(phi) = dw / dw_lock, and each later one corrects it on the measured step.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import phase, post
+
+ROOT = Path.cwd()
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+# York guess before the first trial: outer detune (V) that gives 30 degrees at tt
+DV30_GUESS = 0.10
+TRIALS = 3
+
+# sign of the adjacent step that a positive outer detune (vdet1 up, vdet4 down) gives
+STEER_SIGN = 1
+TOLERANCE_DEG = 1.5
+
+OUTPUT_SAVES = ".save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)"
+DIFFERENTIAL = """let d1 = v(out1p) - v(out1n)
+let d2 = v(out2p) - v(out2n)
+let d3 = v(out3p) - v(out3n)
+let d4 = v(out4p) - v(out4n)"""
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise phase.MeasurementError(f"{missing} is not set: run under signoff") from None
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        self.trials = 0
+
+    def simulate(self, name, title, body, array=True):
+        """Write NAME.sp around the array's (or one element's) sources and run it."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            ".param t_en=2n",
+            f".include {ROOT}/benches/array_sources.inc" if array else "",
+            body,
+            ".end", ""]))
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=3000)
+        text = log.read_text(errors="replace")
+        if result.returncode or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
+            raise phase.MeasurementError(f"ngspice failed on {deck.name}: see {log}")
+        self.trials += 1
+        return name
+
+
+def run_of(bench, name, extra=()):
+    return post.Run(bench.folder, extra=extra, waves=f"{name}.txt", deck=f"{name}.sp")
+
+
+def steady_deck(name, dv, t_stop, vtune=0.9):
+    return f"""
+.param dv={dv:.6f} t_stop={t_stop:.4g}
+Vtune vtunex 0 {vtune}
+Vdet1 vdet1x 0 {{vdetc+dv}}
+Vdet4 vdet4x 0 {{vdetc-dv}}
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vmuxen mux_en 0 0
+{OUTPUT_SAVES}
+.tran 4p {{t_stop}} 0 4p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+{DIFFERENTIAL}
+wrdata {name}.txt d1 d2 d3 d4
+.endc"""
+
+
+def corrected(dv, measured_deg, target_deg):
+    """Next detune on York's law: the detune scales with the sine of the step."""
+    if measured_deg * target_deg <= 0 or abs(measured_deg) >= 89:
+        raise phase.MeasurementError(f"step of {measured_deg:.2f} deg at {dv:.4f} V can't be scaled to {target_deg}")
+    return dv * math.sin(math.radians(target_deg)) / math.sin(math.radians(measured_deg))
+
+
+def find_detune(bench, target_deg, t_stop=240e-9):
+    """Trials of the steady array until the mean step is within TOLERANCE_DEG of the target."""
+    dv = DV30_GUESS * math.sin(math.radians(target_deg)) / math.sin(math.radians(30))
+    signed = STEER_SIGN * target_deg
+    lines, state = [], None
+    for trial in range(1, TRIALS + 1):
+        name = f"trial{trial}"
+        bench.simulate(name, f"array at outer detune {dv:.4f} V", steady_deck(name, dv, t_stop))
+        state = run_of(bench, name).state(t_stop)
+        mean = float(np.mean(state.steps)) if state.all_locked else float("nan")
+        lines.append(f"trial{trial}_dv_mv = {dv * 1e3:.3f}")
+        lines += state.describe(f"trial{trial}")
+        if not state.all_locked:
+            post.show(lines)
+            raise phase.MeasurementError(f"trial {trial} at {dv:.4f} V is not locked")
+        if abs(mean - signed) <= TOLERANCE_DEG or trial == TRIALS:
+            break
+        dv = corrected(dv, mean, signed)
+    post.show(lines)
+    return dv, state
+
+
+def uniform(bench):
+    dv, state = find_detune(bench, 30.0)
+    run = run_of(bench, f"trial{bench.trials}")
+    amplitudes = post.amplitudes(run, state.start, state.stop)
+    steps = state.steps
+    post.show([f"amp{index}_vpk = {value:.4f}" for index, value in enumerate(amplitudes, 1)])
+    post.show([f"dv_mv = {dv * 1e3:.3f}", f"trials = {bench.trials}",
+               f"spread_deg = {max(steps) - min(steps):.3f}", f"mean_deg = {abs(np.mean(steps)):.3f}"])
+
+
+# free-running detune sweep of one element, and the array's stairs
+DETUNE_OFFSETS = [-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
+SINGLE_FIRST, SINGLE_LEVEL = 60e-9, 30e-9
+STAIR_FIRST, STAIR_LEVEL = 120e-9, 60e-9
+COARSE = [1.6 * 1.1 ** index for index in range(10)]
+FINE_RATIO = 1.025
+MEASURE_WINDOW = 15e-9
+
+
+def pwl(levels, first, length, base="{vdetc}"):
+    """PWL text for a stair: base until first, then each level for length with 1 ns ramps."""
+    points = [f"0 {base}", f"{first:.4g} {base}"]
+    for index, level in enumerate(levels):
+        start = first + index * length
+        points += [f"{start + 1e-9:.4g} {level}", f"{start + length:.4g} {level}"]
+    return " ".join(points)
+
+
+def single_frequencies(bench):
+    """Free-running frequency of one element at each detune offset about vdetc."""
+    levels = [f"{{vdetc+{offset}}}" for offset in DETUNE_OFFSETS]
+    t_stop = SINGLE_FIRST + len(levels) * SINGLE_LEVEL
+    body = f"""
+.param t_stop={t_stop:.4g}
+.include {ROOT}/benches/element_sources.inc
+Vtune vtunex 0 0.9
+Vdet1 vdet1x 0 pwl({pwl(levels, SINGLE_FIRST, SINGLE_LEVEL)})
+.save v(out1p) v(out1n)
+.tran 4p {{t_stop}} 0 4p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let d1 = v(out1p) - v(out1n)
+wrdata single.txt d1
+.endc"""
+    bench.simulate("single", "one element's free-running frequency over the detune line", body, array=False)
+    columns = phase.read_wrdata(bench.folder / "single.txt", ["d1"])
+    frequencies = []
+    for index in range(len(levels)):
+        stop = SINGLE_FIRST + (index + 1) * SINGLE_LEVEL
+        edges = phase.rising_crossings(columns["time"], columns["d1"])
+        frequencies.append(phase.frequency(edges[(edges > stop - MEASURE_WINDOW) & (edges <= stop)]))
+    return np.array(frequencies)
+
+
+def symmetric_detune(offsets, frequencies):
+    """Free-running detune in % of the carrier when the outer lines sit at vdetc + dv and vdetc - dv."""
+    offsets = np.asarray(offsets)
+    centre = float(np.interp(0.0, offsets, frequencies))
+    positive = offsets[offsets > 0]
+    detune = [100 * abs(np.interp(dv, offsets, frequencies) - np.interp(-dv, offsets, frequencies)) / 2 / centre
+              for dv in positive]
+    return positive, np.array(detune)
+
+
+def stair_states(bench, name, dvs):
+    t_stop = STAIR_FIRST + len(dvs) * STAIR_LEVEL
+    plus = [f"{{vdetc+{dv:.5f}}}" for dv in dvs]
+    minus = [f"{{vdetc-{dv:.5f}}}" for dv in dvs]
+    body = f"""
+.param t_stop={t_stop:.4g}
+Vtune vtunex 0 0.9
+Vdet1 vdet1x 0 pwl({pwl(plus, STAIR_FIRST, STAIR_LEVEL)})
+Vdet4 vdet4x 0 pwl({pwl(minus, STAIR_FIRST, STAIR_LEVEL)})
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vmuxen mux_en 0 0
+{OUTPUT_SAVES}
+.tran 4p {{t_stop}} 0 4p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+{DIFFERENTIAL}
+wrdata {name}.txt d1 d2 d3 d4
+.endc"""
+    bench.simulate(name, "array over a stair of symmetric outer detune", body)
+    run = run_of(bench, name)
+    return [run.state(STAIR_FIRST + (index + 1) * STAIR_LEVEL) for index in range(len(dvs))]
+
+
+def boundary(percents, states):
+    """Index of the last locked level before the first unlocked one, or None."""
+    for index, found in enumerate(states):
+        if not found.all_locked:
+            return index - 1 if index else -1
+    return None
+
+
+def lockrange(bench):
+    frequencies = single_frequencies(bench)
+    post.show([f"f_det{index}_ghz = {value / 1e9:.5f}" for index, value in enumerate(frequencies)])
+    offsets, detune = symmetric_detune(DETUNE_OFFSETS, frequencies)
+    if np.any(np.diff(detune) <= 0):
+        raise phase.MeasurementError("the free-running detune does not rise with the line offset")
+    post.show([f"reach_pct = {detune[-1]:.4f}"])
+    coarse = [value for value in COARSE if value <= detune[-1]]
+    states = stair_states(bench, "coarse", [float(np.interp(value, detune, offsets)) for value in coarse])
+    for value, found in zip(coarse, states):
+        post.show([f"* coarse {value:.3f}%: {found.locked} locked"])
+    last = boundary(coarse, states)
+    if last is None:
+        raise phase.MeasurementError(f"still locked at {coarse[-1]:.3f}%, the detune varactor's reach")
+    if last < 0:
+        raise phase.MeasurementError(f"unlocked already at {coarse[0]:.3f}%")
+    low, high = coarse[last], coarse[last + 1]
+    fine = []
+    while low * FINE_RATIO ** (len(fine) + 1) < high:
+        fine.append(low * FINE_RATIO ** (len(fine) + 1))
+    if fine:
+        states = stair_states(bench, "fine", [float(np.interp(value, detune, offsets)) for value in fine])
+        for value, found in zip(fine, states):
+            post.show([f"* fine {value:.3f}%: {found.locked} locked"])
+        last = boundary(fine, states)
+        if last is None:
+            low = fine[-1]
+        elif last >= 0:
+            low, high = fine[last], fine[last + 1]
+        else:
+            high = fine[0]
+    post.show([f"unlocked_pct = {high:.4f}", f"pct = {low:.4f}"])
+
+
+def prodtest(bench):
+    target = float(os.environ.get("SIGNOFF_TARGET", "nan"))
+    if not target > 0:
+        raise phase.MeasurementError("SIGNOFF_TARGET is not set to a phase magnitude")
+    dv, _ = find_detune(bench, target)
+    body = f"""
+.param dv_state={dv:.6f}
+.include {ROOT}/benches/sequence.inc"""
+    bench.simulate("waves", f"production test at {target:g} degrees through the sequencer", body)
+    run = run_of(bench, "waves", extra=post.EXTRA["system"])
+    found, problems = post.reads(run)
+    if problems:
+        raise phase.MeasurementError("; ".join(problems))
+    errors, misses, lines = [], [], []
+    zero = [level for *_, level in found[0:3]]
+    for name, sign, group in (("plus", 1, found[3:6]), ("minus", -1, found[6:9])):
+        state = run.state(group[-1][1])
+        lines += state.describe(name)
+        if not state.all_locked:
+            raise phase.MeasurementError(f"the {name} state is not locked")
+        for (start, end, channel, pin, level), reference, step in zip(group, zero, state.steps):
+            read = sign * STEER_SIGN * post.phase_from_level(pin / reference)
+            errors.append(read - step)
+            misses.append(abs(step) - target)
+            lines.append(f"{name}_read{channel + 1}_deg = {read:.3f}")
+    post.show(lines)
+    post.show([f"dv_mv = {dv * 1e3:.3f}", f"err_deg = {abs(phase.worst(errors)):.3f}",
+               f"miss_deg = {abs(phase.worst(misses)):.3f}"])
+
+
+BENCHES = {"uniform": uniform, "lockrange": lockrange, "prodtest": prodtest}
+
+
+def main(argv=None):
+    argv = argv or sys.argv[1:]
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m ebesync.search {'|'.join(BENCHES)}")
+    try:
+        BENCHES[argv[0]](Bench())
+    except (phase.MeasurementError, subprocess.TimeoutExpired) as error:
+        print(f"Error: measurement failed: {error}")
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()

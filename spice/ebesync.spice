@@ -1,0 +1,38 @@
+* Ebesync top: four coupled elements, bias, detectors, test mux, supply decoupling
+.include element.spice
+.include ind_diff.spice
+
+* share of the inner elements' detune varactor on the near line is (1+ksplit)/2
+.param ksplit=0.2
+
+.subckt ebesync vdd vss ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out4p out4n
++ tp sel0 sel1 mux_en
+xbias vdd vss ibias en nb nb2 ent bias
+
+* elements: outer ones 1:0 and 0:1, inner ones split; the cores hold the coupling halves
+x1 vdd vss vtune vdet1 vdet1 nb nb2 ent end1p end1n c12p c12n out1p out1n lo1p lo1n sig1p sig1n element
+x2 vdd vss vtune vdet1 vdet4 nb nb2 ent c12p c12n c23p c23n out2p out2n lo2p lo2n sig2p sig2n element
+x3 vdd vss vtune vdet4 vdet1 nb nb2 ent c23p c23n c34p c34n out3p out3n lo3p lo3n sig3p sig3n element
+x4 vdd vss vtune vdet4 vdet4 nb nb2 ent c34p c34n end4p end4n out4p out4n lo4p lo4n sig4p sig4n element
+
+* detectors: B port of element i against A port of element i+1
+xpd12 vss lo2p lo2n sig1p sig1n pd12 pd_mix
+xpd23 vss lo3p lo3n sig2p sig2n pd23 pd_mix
+xpd34 vss lo4p lo4n sig3p sig3n pd34 pd_mix
+
+* spare ports (element 1's A, element 4's B) see a mixer's load
+xpdx vss lo1p lo1n sig4p sig4n pdx pd_mix
+Cwpdx pdx vss 30f
+
+* test mux; its fourth channel reads vss
+xmux vdd vss pd12 pd23 pd34 vss sel0 sel1 mux_en tp tmux
+
+* wire load estimates: detector outputs run about 300 um to the mux
+Cw12 pd12 vss 30f
+Cw23 pd23 vss 30f
+Cw34 pd34 vss 30f
+Cwtp tp vss 40f
+
+* supply decoupling, 90 pF of MIM beside the array
+xdecap vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50
+.ends ebesync

@@ -1,0 +1,19 @@
+* one array element: core, tank inductor, followers, one A and one B detector port
+.subckt element vdd vss vtune vda vdb nb nb2 en lp ln rp rn outp outn lop lon sigp sign
+xcore vdd vss tp tn vtune vda vdb nb en lp ln rp rn vco_core
+xind tp tn vdd ind_diff
+xbuf vdd vss tp tn outp outn nb2 vco_buf
+xporta vdd vss outp outn lop lon pd_port_a
+xportb vdd vss outp outn sigp sign pd_port_b
+
+* wire load estimates
+* tank: two 150 um runs on top metal to the inductor ports; outputs: 100 um to the ports
+Cwtp tp vss 12f
+Cwtn tn vss 12f
+Cwop outp vss 8f
+Cwon outn vss 8f
+Cwla lop vss 4f
+Cwlb lon vss 4f
+Cwsa sigp vss 4f
+Cwsb sign vss 4f
+.ends element
