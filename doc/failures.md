@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that was made.
+
+## Time step stalls at enable
+The element bench died with "timestep too small" at the enable edge. The seeded noise source steps on a
+20 ps grid, and one step landed exactly on the 200 ps enable edge. The random source now starts 5 ps off the
+ns grid and its steps are rounded by 1 kohm and 5 fF.
+
+## Tank amplitude short of the budget
+With 1.5 mA tails the differential amplitude was 0.67 V at tt and 0.58 V at slow (row: 0.6 V), because the
+effective tank resistance is about 350 ohm rather than the 500 ohm that the plan assumed (varactor loss and the
+follower gates). The bias master was narrowed from 5.33 to 4 um so the tails mirror 40 times (2 mA); the
+amplitude at slow is then 0.78 V (vco_tune, schematic).
+
+## Detune reach short at slow
+The first detune varactor gave 3.44% of reach toward vdd at slow, because the C-V midpoint moves up there.
+It was made 10% larger and the main varactor widened to keep 2.28 to 2.64 GHz at tt.
+
+## Sink rail mirror starved
+The PMOS that copies the master current to the sink rail was 4/1 um and needed 1.5 V of gate drive, leaving
+0.23 V on the copy's drain. It is now 40/1 um.
+
+## Ground package changes the amplitude
+With a 1 nH, 0.2 ohm package on vss as well as vdd, one element alone read 0.86 V instead of 0.67 V, because
+the on-chip ground bounces about 30 mV at the carrier. Every bench keeps the package on both rails, as the port
+table gives, and measures rails against the on-chip vss.
+
+## Detector operating point singular
+The node between the B port's coupling capacitor and its filter capacitor had no DC path. A 100 kohm resistor
+to the trip-point node was added there, in both ports, so the A and B filters stay equal.
+
+## Limiter duty cycle 62 to 74%
+A plain two-inverter chain is bandwidth-limited at 2.44 GHz, so the first inverter's output sits off the next
+one's trip point. The second stage was AC-coupled and biased at the trip point too.
+
+## Detector law stuck for 700 ns in its bench
+Sources given a phase term start off their DC level, and the operating point charged the coupling capacitors to
+an offset that decays over about 720 ns. The bench now sets the phase as a start delay.
