@@ -8,9 +8,13 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ebesync.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl test blocks bench clean
 
-all: netlists rtl
+all: netlists rtl build/kick.inc
+
+build/kick.inc: benches/kick.py
+	@mkdir -p $(@D)
+	python3 $< $@
 
 netlists: $(NETLISTS)
 
@@ -25,6 +29,16 @@ rtl: $(if $(wildcard rtl/seq.sv),build/seq.vvp)
 build/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# block benches of the review's findings, one corner at a time: make blocks CORNER=slow
+BLOCKS := vco_tune pd_duty pd_law mux_settle seq_drive
+blocks: all
+	@for bench in $(BLOCKS); do signoff sim benches/blocks.toml $$bench --corner $(CORNER) --schematic || exit 1; done
+
+# one array bench at one corner while designing: make bench BENCH=system CORNER=tt
+BENCH ?= system
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
 
 clean:
 	rm -rf build

@@ -44,15 +44,12 @@ Rtp tp 0 1meg
 
 xdut vdd vssi ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out4p out4n tp sel0 sel1 mux_en ebesync
 
-* Seeded tank noise through start-up, one random stream per element (kick_share=1 gives all four
-* one stream). The steps are rounded and start 5 ps off the ns grid: a step that lands on the enable
+* Seeded tank noise through start-up, one stream per element (kick_share=1 gives all four one
+* stream). The steps are rounded and start 5 ps off the ns grid: a step that lands on the enable
 * edge stalls the time step.
 .param t_kick={t_en+10n}
 Vkick kg 0 pwl(0 1 {t_kick} 1 {t_kick+1n} 0)
-Vn1 n1 0 dc 0 trrandom(2 20p 5p 1 0)
-Vn2 n2 0 dc 0 trrandom(2 20p 5p 1 0)
-Vn3 n3 0 dc 0 trrandom(2 20p 5p 1 0)
-Vn4 n4 0 dc 0 trrandom(2 20p 5p 1 0)
+.include build/kick.inc
 Rn1 n1 n1f 1k
 Cn1 n1f 0 5f
 Rn2 n2 n2f 1k

@@ -33,7 +33,7 @@ Co1n out1n 0 100f
 * seeded tank noise through start-up
 .param t_kick={t_en+10n}
 Vkick kg 0 pwl(0 1 {t_kick} 1 {t_kick+1n} 0)
-Vn1 n1 0 dc 0 trrandom(2 20p 5p 1 0)
+.include build/kick.inc
 Rn1 n1 n1f 1k
 Cn1 n1f 0 5f
 Bk1 x1.tn x1.tp I={kick_rms}*v(kg)*v(n1f)

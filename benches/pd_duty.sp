@@ -7,9 +7,9 @@ Vsupply vddx 0 {vdd}
 Rsupply vddx vdd 0.2
 Cdecouple vdd 0 100p
 
-* follower-like source, common to both ports
-Vinp srcp_x 0 sin({vcm} {apk} {fin})
-Vinn srcn_x 0 sin({vcm} {-apk} {fin})
+* follower-like source, common to both ports; the start delay keeps the coupling caps centred
+Vinp srcp_x 0 sin({vcm} {apk} {fin} 0.5n 0 0)
+Vinn srcn_x 0 sin({vcm} {-apk} {fin} 0.5n 0 0)
 Rinp srcp_x srcp 150
 Rinn srcn_x srcn 150
 
@@ -26,109 +26,67 @@ Rpin pin 0 1meg
 
 .control
 set num_threads=1
-let period = 1/2.44e9
-let tstart = 20n
-let ncycles = 10
 let worst_a = 50
 let worst_b = 50
 let worst_quad = 90
-let worst_quad_in = 90
 let worst_skew = 0
-let failures = 0
 
 foreach level 0.9 1.2
   alterparam vcm=$level
   reset
-  tran 1p 40n 0 2p
+  tran 1p 40n 0 1p
+  linearize v(vddx) v(lop) v(lon) v(sigp) v(sign) v(xa.lim_p) v(xa.lim_n) v(xb.lim_p) v(xb.lim_n)
 
-  meas tran supply avg v(vddx) from=tstart
-  let vhalf = supply/2
-  meas tran sig_hi max v(sigp) from=tstart
-  meas tran sig_lo min v(sigp) from=tstart
-  let ea = v(lop) - vhalf
-  let eb = v(sigp) - (sig_hi + sig_lo)/2
-  let qa = v(lop) - v(lon)
-  let qb = v(sigp) - v(sign)
-  let la = v(xa.lim_p) - v(xa.lim_n)
-  let lb = v(xb.lim_p) - v(xb.lim_n)
+  * whole carrier cycles from 20 ns on
+  let period = 1/2.44e9
+  let window = (time ge 20n) * (time lt 20n + 40*period)
+  let weight = mean(window)
+  let supply = mean(v(vddx)*window)/weight
+  let sig_mid = (vecmax(v(sigp)*window) + vecmin(v(sigp) + 10*(1 - window)))/2
 
-  * duty over whole cycles from interpolated crossings
-  foreach wave ea eb
-    let high_time = 0
-    let tr = -1
-    meas tran tr when $wave=0 rise=1 td=tstart
-    let first_rise = tr
-    let k = 1
-    while k <= ncycles
-      let tr = -1
-      let tf = -1
-      meas tran tr when $wave=0 rise=$&k td=tstart
-      meas tran tf when $wave=0 fall=$&k td=first_rise
-      if tr < 0 or tf < 0
-        let failures = failures + 1
-      end
-      let high_time = high_time + tf - tr
-      let k = k + 1
-    end
-    let tr = -1
-    meas tran tr when $wave=0 rise=$&k td=tstart
-    if tr < 0
-      let failures = failures + 1
-    end
-    let duty = 100*high_time/(tr - first_rise)
-    echo level $level $wave duty $&duty
-    if '$wave' eq 'ea'
-      if abs(duty - 50) > abs(worst_a - 50)
-        let worst_a = duty
-      end
-    else
-      if abs(duty - 50) > abs(worst_b - 50)
-        let worst_b = duty
-      end
-    end
+  * duty: share of the window above the half level
+  let duty_a = 100*mean((v(lop) gt supply/2)*window)/weight
+  let duty_b = 100*mean((v(sigp) gt sig_mid)*window)/weight
+  if abs(duty_a - 50) > abs(worst_a - 50)
+    let worst_a = duty_a
+  end
+  if abs(duty_b - 50) > abs(worst_b - 50)
+    let worst_b = duty_b
   end
 
-  * phase of each wave against the limiter inputs
-  let t_la = -1
-  let t_lb = -1
-  let t_qa = -1
-  let t_qb = -1
-  meas tran t_la when la=0 rise=1 td=tstart
-  meas tran t_qa when qa=0 rise=1 td=t_la
-  meas tran t_lb when lb=0 rise=1 td=tstart
-  meas tran t_qb when qb=0 rise=1 td=t_lb
-  if t_la < 0 or t_lb < 0 or t_qa < 0 or t_qb < 0
-    let failures = failures + 1
+  * phase lag of each differential wave at the carrier, in degrees
+  let wc = 2*pi*2.44e9*time
+  let lags = vector(4)
+  let k = 0
+  foreach wave v(lop)-v(lon) v(sigp)-v(sign) v(xa.lim_p)-v(xa.lim_n) v(xb.lim_p)-v(xb.lim_n)
+    let wave_diff = $wave
+    let in_phase = mean(wave_diff*cos(wc)*window)
+    let quadrature = mean(wave_diff*sin(wc)*window)
+    let lag = 180*atan(quadrature/in_phase)/pi
+    if in_phase < 0
+      let lag = lag + 180
+    end
+    let lags[k] = lag
+    let k = k + 1
   end
-  let delay_a = t_qa - t_la
-  let delay_b = t_qb - t_lb
-  let skew = (delay_a - delay_b)*1e12
-  let quad_in = (t_la - t_lb)/period
-  let quad_in = 360*(quad_in - floor(quad_in))
-  let quad = (t_qa - t_qb)/period
-  let quad = 360*(quad - floor(quad))
-  echo level $level delay_a $&delay_a delay_b $&delay_b skew_ps $&skew quad_in $&quad_in quad $&quad
+  let quad = lags[0] - lags[1]
+  let quad = quad - 360*floor(quad/360)
+  let delay_a = lags[0] - lags[2]
+  let delay_b = lags[1] - lags[3]
+  let skew = (delay_a - delay_b - 360*floor((delay_a - delay_b + 180)/360))*period/360*1e12
   if abs(quad - 90) > abs(worst_quad - 90)
     let worst_quad = quad
-  end
-  if abs(quad_in - 90) > abs(worst_quad_in - 90)
-    let worst_quad_in = quad_in
   end
   if abs(skew) > abs(worst_skew)
     let worst_skew = skew
   end
 end
 
-if failures > 0
-  echo pd_duty: $&failures measurements failed
-  quit 1
-end
 let duty_err = max(abs(worst_a - 50), abs(worst_b - 50))
 echo duty_a_pct = $&worst_a
 echo duty_b_pct = $&worst_b
 echo duty_err_pct = $&duty_err
 echo quad_deg = $&worst_quad
-echo quad_in_deg = $&worst_quad_in
 echo skew_ps = $&worst_skew
 quit 0
 .endc

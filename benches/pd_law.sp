@@ -48,8 +48,9 @@ foreach angle 0 20 30 40 -20 -30 -40
   alterparam phase=$angle
   reset
   tran 2p 100n 0 2p
-  let level = -1
-  meas tran level avg v(out) from=tavg to=tend
+  linearize v(out)
+  let window = (time ge tavg)
+  let level = mean(v(out)*window)/mean(window)
   if level <= 0
     let failures = failures + 1
   end

@@ -12,10 +12,11 @@ Vmuxen mux_en 0 0
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) v(xdut.nb) v(vssi)
 .save v(xdut.x1.tp) v(xdut.x1.tn) v(xdut.x2.tp) v(xdut.x2.tn) v(xdut.x3.tp) v(xdut.x3.tn) v(xdut.x4.tp) v(xdut.x4.tn)
-.tran 4p {t_stop} 0 4p
+.tran 8p {t_stop} 0 8p
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 run

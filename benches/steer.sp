@@ -2,21 +2,21 @@
 .param t_en=2n
 .include benches/array_sources.inc
 
-* detune levels, outer elements opposite
-.param dv1=0.05 dv2=0.10 dv3=0.15 dv4=0.20
-.param t_zero=200n t_plus1=280n t_plus2=360n t_plus3=440n t_plus4=520n t_minus1=640n t_minus2=720n t_minus3=800n t_minus4=880n
+* outer detune stair, each level held 70 ns, outer elements opposite
+.param t_zero=200n t_plus1=270n t_plus2=340n t_plus3=410n t_plus4=480n t_plus5=550n t_minus1=620n t_minus2=690n t_minus3=760n t_minus4=830n t_minus5=900n
+Vdet1 vdet1x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc+0.1} 270n {vdetc+0.1} 271n {vdetc+0.2} 340n {vdetc+0.2} 341n {vdetc+0.3} 410n {vdetc+0.3} 411n {vdetc+0.4} 480n {vdetc+0.4} 481n {vdetc+0.5} 550n {vdetc+0.5} 551n {vdetc-0.1} 620n {vdetc-0.1} 621n {vdetc-0.2} 690n {vdetc-0.2} 691n {vdetc-0.3} 760n {vdetc-0.3} 761n {vdetc-0.4} 830n {vdetc-0.4} 831n {vdetc-0.5} 900n {vdetc-0.5})
+Vdet4 vdet4x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc-0.1} 270n {vdetc-0.1} 271n {vdetc-0.2} 340n {vdetc-0.2} 341n {vdetc-0.3} 410n {vdetc-0.3} 411n {vdetc-0.4} 480n {vdetc-0.4} 481n {vdetc-0.5} 550n {vdetc-0.5} 551n {vdetc+0.1} 620n {vdetc+0.1} 621n {vdetc+0.2} 690n {vdetc+0.2} 691n {vdetc+0.3} 760n {vdetc+0.3} 761n {vdetc+0.4} 830n {vdetc+0.4} 831n {vdetc+0.5} 900n {vdetc+0.5})
 Vtune vtunex 0 0.9
-Vdet1 vdet1x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc+dv1} 280n {vdetc+dv1} 281n {vdetc+dv2} 360n {vdetc+dv2} 361n {vdetc+dv3} 440n {vdetc+dv3} 441n {vdetc+dv4} 520n {vdetc+dv4} 521n {vdetc-dv1} 640n {vdetc-dv1} 641n {vdetc-dv2} 720n {vdetc-dv2} 721n {vdetc-dv3} 800n {vdetc-dv3} 801n {vdetc-dv4} 880n {vdetc-dv4})
-Vdet4 vdet4x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc-dv1} 280n {vdetc-dv1} 281n {vdetc-dv2} 360n {vdetc-dv2} 361n {vdetc-dv3} 440n {vdetc-dv3} 441n {vdetc-dv4} 520n {vdetc-dv4} 521n {vdetc+dv1} 640n {vdetc+dv1} 641n {vdetc+dv2} 720n {vdetc+dv2} 721n {vdetc+dv3} 800n {vdetc+dv3} 801n {vdetc+dv4} 880n {vdetc+dv4})
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)
-.tran 4p 880n 0 4p
+.tran 8p 900n 0 8p
 
 .control
 set num_threads=1
+option klu
 run
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)

@@ -11,10 +11,11 @@ Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)
-.tran 4p {t_hi_end} 0 4p
+.tran 8p {t_hi_end} 0 8p
 
 .control
 set num_threads=1
+option klu
 run
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)

@@ -23,12 +23,13 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-# York guess before the first trial: outer detune (V) that gives 30 degrees at tt
-DV30_GUESS = 0.10
+# York guess before the first trial: outer detune (V) for 30 degrees at tt, scaled from the
+# steer run at tt (19.5 degrees mean at 0.2 V)
+DV30_GUESS = 0.30
 TRIALS = 3
 
 # sign of the adjacent step that a positive outer detune (vdet1 up, vdet4 down) gives
-STEER_SIGN = 1
+STEER_SIGN = -1
 TOLERANCE_DEG = 1.5
 
 OUTPUT_SAVES = ".save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)"
@@ -86,9 +87,10 @@ Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 {OUTPUT_SAVES}
-.tran 4p {{t_stop}} 0 4p
+.tran 8p {{t_stop}} 0 8p
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 run
@@ -164,9 +166,10 @@ def single_frequencies(bench):
 Vtune vtunex 0 0.9
 Vdet1 vdet1x 0 pwl({pwl(levels, SINGLE_FIRST, SINGLE_LEVEL)})
 .save v(out1p) v(out1n)
-.tran 4p {{t_stop}} 0 4p
+.tran 8p {{t_stop}} 0 8p
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 run
@@ -206,9 +209,10 @@ Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 {OUTPUT_SAVES}
-.tran 4p {{t_stop}} 0 4p
+.tran 8p {{t_stop}} 0 8p
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 run
@@ -262,14 +266,25 @@ def lockrange(bench):
     post.show([f"unlocked_pct = {high:.4f}", f"pct = {low:.4f}"])
 
 
+def sequence_text():
+    """The tester's sequence with the co-simulation inlined: signoff expands $ROOT in its own decks, and
+    here the kit's standard cells come from the kit's library file."""
+    cosim = (ROOT / "spice" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    cells = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not cells.exists():
+        raise phase.MeasurementError(f"no standard-cell netlist at {cells}")
+    text = (ROOT / "benches" / "sequence.inc").read_text()
+    if ".include spice/seq_cosim.spice" not in text:
+        raise phase.MeasurementError("the sequence no longer includes the co-simulation where expected")
+    return text.replace(".include spice/seq_cosim.spice", f".include {cells}\n{cosim}")
+
+
 def prodtest(bench):
     target = float(os.environ.get("SIGNOFF_TARGET", "nan"))
     if not target > 0:
         raise phase.MeasurementError("SIGNOFF_TARGET is not set to a phase magnitude")
     dv, _ = find_detune(bench, target)
-    body = f"""
-.param dv_state={dv:.6f}
-.include {ROOT}/benches/sequence.inc"""
+    body = f".param dv_state={dv:.6f}\n" + sequence_text()
     bench.simulate("waves", f"production test at {target:g} degrees through the sequencer", body)
     run = run_of(bench, "waves", extra=post.EXTRA["system"])
     found, problems = post.reads(run)
