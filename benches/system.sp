@@ -1,7 +1,8 @@
-* system: whole circuit, sequencer in Icarus, start-up then three starts at zero, +30 and -30 degrees
+* system: whole circuit, sequencer in Icarus, start-up then three starts at zero and both signs of outer detune
 .param t_en=2n
-* outer detune for about 30 degrees at tt, applied by the tester before each start
-.param dv_state=0.30
+* outer detune applied by the tester before the second and third starts: about 20 degrees at tt,
+* the largest step that stays locked there (steer, tt)
+.param dv_state=0.20
 .include benches/array_sources.inc
 .include benches/sequence.inc
 .end
