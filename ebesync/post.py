@@ -166,7 +166,9 @@ def reads(run, starts=3):
     if len(done_rises) != starts:
         problems.append(f"done rose {len(done_rises)} times, {starts} expected")
     found = []
-    for index, (start, end) in enumerate(samples[:3 * starts]):
+    for index, (rise, fall) in enumerate(samples[:3 * starts]):
+        # The mux moves on the clock edge that ends sample, so the read is judged on the pulse's middle 80%.
+        start, end = rise + 0.1 * (fall - rise), fall - 0.1 * (fall - rise)
         channel = index % 3
         inside = (time >= start) & (time <= end)
         if inside.sum() < 3:

@@ -25,15 +25,13 @@ SIZES = dict(
     chain=[(2.0, 4.0), (4.5, 9.0)],   # nfet kept out of 5 to 7 um: that bin fails BSIM checks at ff, 85 C
     chain_vt=False,
     ac_coupled=[1],
+    latch=[(3, 0.5, 1.0), (4, 1.0, 2.0)],
     stage_coupling_c=100e-15,
     stage_feedback_l=50,
-    # B port divider, flat because Rtop Ctop = Rbot Cbot (node parasitics included)
-    divider_w=0.69, divider_top_l=19, divider_bottom_l=3.73,
-    divider_top_c=40e-15, divider_bottom_c=146e-15,   # about 20 fF of switch junctions adds to the bottom
-    # mixer
+    # mixer dividers to 0..0.3 V, about 800 ohm Thevenin
+    divider_w=1.0, divider_top_l=14.5, divider_bottom_l=2.9,
     switch_w=8.0,
-    dummy_gate_w=18.0,        # two mixer gates of 8 um, plus 10 um to null the skew at tt
-    rf_w=2.85, rf_l=7.5, cf=2e-12,
+    rf_w=2.85, rf_l=10.0, cf=2e-12,
 )
 
 
@@ -118,15 +116,6 @@ def limiter(sheet, x, side, inp, out):
         net = stage_out
 
 
-def divider(sheet, x, side, drive, out):
-    s = SIZES
-    upper = side.upper()
-    sheet.res(f"RT{upper}", x, -300, drive, out, s["divider_w"], s["divider_top_l"])
-    sheet.cap(f"CT{upper}", x + 200, -300, drive, out, s["divider_top_c"])
-    sheet.res(f"RD{upper}", x + 400, -300, out, "vss", s["divider_w"], s["divider_bottom_l"])
-    sheet.cap(f"CD{upper}", x + 600, -300, out, "vss", s["divider_bottom_c"])
-
-
 def trip_replica(sheet, x):
     s = SIZES
     sheet.inverter("R", x, 600, "trip", "trip", *s["gain"][0], low_vt=True)
@@ -152,20 +141,19 @@ def port(kind, outputs):
             # RC low-pass, the limiter's input is part of C
             sheet.res(f"RF{upper}", x - 400, -300, coupled, filtered, s["filter_w"], s["filter_l"])
             sheet.cap(f"CF{upper}", x - 200, -300, filtered, "trip", s["filter_c"] - s["limiter_c"])
-            drive = outputs[index]
-            limiter(sheet, x, side, filtered, drive)
-            divider(sheet, x + 1000, side, drive, f"dummy_{side}")
         else:
             # CR high-pass, the same R and C
-            sheet.cap(f"CF{upper}", x - 400, -300, coupled, filtered, s["filter_c"])
+            # the limiter's input shunts R, so C is trimmed by it here too and both poles sit at R C
+            sheet.cap(f"CF{upper}", x - 400, -300, coupled, filtered, s["filter_c"] - s["limiter_c"])
             sheet.res(f"RF{upper}", x - 200, -300, filtered, "trip", s["filter_w"], s["filter_l"])
-            drive = f"drv_{side}"
-            limiter(sheet, x, side, filtered, drive)
-            divider(sheet, x + 1000, side, drive, outputs[index])
-            for k in range(2):
-                sheet.mos("nfet_01v8", f"MD{k + 1}{upper}", x + 1800 + 200 * k, 0, "vss", drive, "vss", "vss", s["dummy_gate_w"])
-    if kind == "b":
-        sheet.text(2000, -500, "divider to 0..0.35 V, compensated so the mixer sees a flat source; the A port carries the same divider and the B port the mixer gate load as dummies")
+        limiter(sheet, x, side, filtered, outputs[index])
+
+    # weak cross-coupled pairs hold the p and n edges together, so both sides keep 50% duty
+    last = len(s["gain"]) + len(s["chain"])
+    for stage, n_width, p_width in s["latch"]:
+        nodes = outputs if stage == last else (f"stagep{stage}", f"stagen{stage}")
+        sheet.inverter(f"X{stage}P", 6000 + 200 * stage, 0, nodes[1], nodes[0], n_width, p_width)
+        sheet.inverter(f"X{stage}N", 6000 + 200 * stage, 500, nodes[0], nodes[1], n_width, p_width)
 
     trip_replica(sheet, 0)
     return sheet
@@ -178,16 +166,23 @@ def mixer():
     for pin_kind, net in [("iopin", "vss"), ("ipin", "lop"), ("ipin", "lon"), ("ipin", "sigp"),
                           ("ipin", "sign"), ("opin", "out")]:
         sheet.pin(pin_kind, net)
+
+    # dividers to the low swing that the switches pass in triode
+    for k, line in enumerate(["lop", "lon", "sigp", "sign"]):
+        x = 200 * k
+        sheet.res(f"RT{k + 1}", x, -600, line, f"low_{line}", s["divider_w"], s["divider_top_l"])
+        sheet.res(f"RD{k + 1}", x, -300, f"low_{line}", "vss", s["divider_w"], s["divider_bottom_l"])
+
+    # two halves with the roles of the ports swapped, so gate-to-signal skew cancels
     width = s["switch_w"]
-    sheet.mos("nfet_01v8", "MPP", 0, 0, "mixp", "lop", "sigp", "vss", width)
-    sheet.mos("nfet_01v8", "MPN", 200, 0, "mixp", "lon", "sign", "vss", width)
-    sheet.mos("nfet_01v8", "MNP", 400, 0, "mixn", "lon", "sigp", "vss", width)
-    sheet.mos("nfet_01v8", "MNN", 600, 0, "mixn", "lop", "sign", "vss", width)
-    sheet.res("RF", 0, 300, "mixp", "out", s["rf_w"], s["rf_l"])
-    sheet.cap("CF", 200, 300, "out", "vss", s["cf"])
-    sheet.res("RFD", 400, 300, "mixn", "dummy", s["rf_w"], s["rf_l"])
-    sheet.cap("CFD", 600, 300, "dummy", "vss", s["cf"])
-    sheet.text(0, 450, "dummy filter on mixn so sigp and sign see the same load")
+    sheet.mos("nfet_01v8", "MA1", 0, 0, "mix_a", "lop", "low_sigp", "vss", width)
+    sheet.mos("nfet_01v8", "MA2", 200, 0, "mix_a", "lon", "low_sign", "vss", width)
+    sheet.mos("nfet_01v8", "MB1", 400, 0, "mix_b", "sigp", "low_lop", "vss", width)
+    sheet.mos("nfet_01v8", "MB2", 600, 0, "mix_b", "sign", "low_lon", "vss", width)
+    sheet.res("RFA", 0, 300, "mix_a", "out", s["rf_w"], s["rf_l"])
+    sheet.res("RFB", 200, 300, "mix_b", "out", s["rf_w"], s["rf_l"])
+    sheet.cap("CF", 400, 300, "out", "vss", s["cf"])
+    sheet.text(0, 450, "each port drives one half's gates and the other half's signal side")
     return sheet
 
 
