@@ -23,6 +23,7 @@ SIZES = dict(
     # limiter: low-Vt gain stages (they still have overdrive at ss, 1.62 V, -40 C), then standard inverters
     gain=[(1.0, 2.0), (1.0, 2.0)],
     chain=[(2.0, 4.0), (4.5, 9.0)],   # nfet kept out of 5 to 7 um: that bin fails BSIM checks at ff, 85 C
+    gain_vt=True,
     chain_vt=False,
     ac_coupled=[1],
     latch=[(3, 0.5, 1.0), (4, 1.0, 2.0)],
@@ -103,7 +104,7 @@ def limiter(sheet, x, side, inp, out):
     """Inverter chain; the stages listed in ac_coupled are AC-coupled and self-biased by a feedback resistor."""
     s = SIZES
     upper = side.upper()
-    stages = [(n, p, True) for n, p in s["gain"]] + [(n, p, s["chain_vt"]) for n, p in s["chain"]]
+    stages = [(n, p, s["gain_vt"]) for n, p in s["gain"]] + [(n, p, s["chain_vt"]) for n, p in s["chain"]]
     net = inp
     for k, (n_width, p_width, low_vt) in enumerate(stages):
         stage_out = out if k == len(stages) - 1 else f"stage{side}{k + 1}"
@@ -118,7 +119,7 @@ def limiter(sheet, x, side, inp, out):
 
 def trip_replica(sheet, x):
     s = SIZES
-    sheet.inverter("R", x, 600, "trip", "trip", *s["gain"][0], low_vt=True)
+    sheet.inverter("R", x, 600, "trip", "trip", *s["gain"][0], low_vt=s["gain_vt"])
     sheet.cap("CBYP", x + 200, 700, "trip", "vss", side=s["bypass_side"])
     sheet.text(x - 100, 880, "trip-point replica of the first inverter, bypassed by 33 C")
 

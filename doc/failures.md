@@ -37,3 +37,23 @@ one's trip point. The second stage was AC-coupled and biased at the trip point t
 ## Detector law stuck for 700 ns in its bench
 Sources given a phase term start off their DC level, and the operating point charged the coupling capacitors to
 an offset that decays over about 720 ns. The bench now sets the phase as a start delay.
+
+## Array loses lock near 25 degrees
+On the steer bench at tt the steps at 0.2 V of outer detune were 25.5, 18.0 and 16.4 degrees, and at 0.3 V the
+array unlocked, where an ideal chain with this coupling would hold to about 90 degrees. The pair next to the
+element whose detune line rises always carries the largest step. Jumping straight to 0.2 V in the system bench
+split the array into two locked pairs (2.37 and 2.33 GHz) at the middle link. The cause is not found yet, so the
+steering, uniform, locking-range and production-test rows stay open, and the system bench steers by 0.1 V
+(about 9 degrees) until it is mended.
+
+## Run time of the array
+The first system run at tt did not finish in 30 minutes. Two things set the cost: the detector ports held 70% of
+the devices, and the seeded random sources put a breakpoint every 20 ps through the whole run, which took a
+third of the time steps. The noise now comes from PWL streams that stop after 40 ns (benches/kick.py), the
+detector was made leaner, and the maximum step is 8 ps, at which the steps are no longer cut by the truncation
+error. A 320 ns tune run went from 5.3 to 1.5 CPU-minutes.
+
+## Read judged while the mux moved
+The system bench first reported the select lines 0.8 V off their rails during the reads. The mux moves on the
+clock edge that ends sample, and the check took the whole pulse. Each read is now judged on the middle 80% of
+its sample pulse.
