@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {3/4 of a tail finger: 40x mirror, 2 mA tails} 60 -250 0 0 0.3 0.3 {}
-T {tail rail filter} 320 -420 0 0 0.3 0.3 {}
+T {tail rail filter, about 3 kohm and 51 pF: 150 ns, so an enable step is gone in the 400 ns start-up window} 320 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=RF
 W=1
-L=60
+L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
