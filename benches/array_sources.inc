@@ -58,7 +58,7 @@ Rn3 n3 n3f 1k
 Cn3 n3f 0 5f
 Rn4 n4 n4f 1k
 Cn4 n4f 0 5f
-Bk1 xdut.x1.tn xdut.x1.tp I={kick_rms}*v(kg)*v(n1f)
-Bk2 xdut.x2.tn xdut.x2.tp I={kick_rms}*v(kg)*((1-kick_share)*v(n2f)+kick_share*v(n1f))
-Bk3 xdut.x3.tn xdut.x3.tp I={kick_rms}*v(kg)*{kick_pol3}*((1-kick_share)*v(n3f)+kick_share*v(n1f))
-Bk4 xdut.x4.tn xdut.x4.tp I={kick_rms}*v(kg)*((1-kick_share)*v(n4f)+kick_share*v(n1f))
+Bk1 xdut.t1n xdut.t1p I={kick_rms}*v(kg)*v(n1f)
+Bk2 xdut.t2n xdut.t2p I={kick_rms}*v(kg)*((1-kick_share)*v(n2f)+kick_share*v(n1f))
+Bk3 xdut.t3n xdut.t3p I={kick_rms}*v(kg)*{kick_pol3}*((1-kick_share)*v(n3f)+kick_share*v(n1f))
+Bk4 xdut.t4n xdut.t4p I={kick_rms}*v(kg)*((1-kick_share)*v(n4f)+kick_share*v(n1f))

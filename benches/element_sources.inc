@@ -24,8 +24,14 @@ Cdet1 vdet1 0 10p
 
 * the element with its followers loaded by the output pins and one mixer on its two ports
 xbias vdd vssi ibias en nb nb2 ent bias
-x1 vdd vssi vtune vdet1 vdet1 nb nb2 ent lp ln rp rn out1p out1n lop lon sigp sign element
+x1 vdd vssi vtune vdet1 vdet1 nb nb2 ent lp ln rp rn out1p out1n lop lon sigp sign t1p t1n element
 xmix vssi lop lon sigp sign pdout pd_mix
+
+* the array's cross capacitors and line bypass, as every element sees them
+xcxa t1p t1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcxb t1p t1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbyt vtune vssi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xby1 vdet1 vssi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 Cpd pdout 0 1p
 Co1p out1p 0 100f
 Co1n out1n 0 100f
@@ -36,4 +42,4 @@ Vkick kg 0 pwl(0 1 {t_kick} 1 {t_kick+1n} 0)
 .include build/kick.inc
 Rn1 n1 n1f 1k
 Cn1 n1f 0 5f
-Bk1 x1.tn x1.tp I={kick_rms}*v(kg)*v(n1f)
+Bk1 t1n t1p I={kick_rms}*v(kg)*v(n1f)

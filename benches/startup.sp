@@ -11,7 +11,7 @@ Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) v(xdut.nb) v(vssi)
-.save v(xdut.x1.tp) v(xdut.x1.tn) v(xdut.x2.tp) v(xdut.x2.tn) v(xdut.x3.tp) v(xdut.x3.tn) v(xdut.x4.tp) v(xdut.x4.tn)
+.save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n)
 .tran 8p {t_stop} 0 8p
 
 .control
@@ -25,10 +25,10 @@ let d2 = v(out2p) - v(out2n)
 let d3 = v(out3p) - v(out3n)
 let d4 = v(out4p) - v(out4n)
 let rail = v(xdut.nb) - v(vssi)
-let tank1 = v(xdut.x1.tp) - v(xdut.x1.tn)
-let tank2 = v(xdut.x2.tp) - v(xdut.x2.tn)
-let tank3 = v(xdut.x3.tp) - v(xdut.x3.tn)
-let tank4 = v(xdut.x4.tp) - v(xdut.x4.tn)
+let tank1 = v(xdut.t1p) - v(xdut.t1n)
+let tank2 = v(xdut.t2p) - v(xdut.t2n)
+let tank3 = v(xdut.t3p) - v(xdut.t3n)
+let tank4 = v(xdut.t4p) - v(xdut.t4n)
 wrdata waves.txt d1 d2 d3 d4 rail tank1 tank2 tank3 tank4
 
 * one noise stream for all four, element 3 inverted
@@ -41,10 +41,10 @@ let d2 = v(out2p) - v(out2n)
 let d3 = v(out3p) - v(out3n)
 let d4 = v(out4p) - v(out4n)
 let rail = v(xdut.nb) - v(vssi)
-let tank1 = v(xdut.x1.tp) - v(xdut.x1.tn)
-let tank2 = v(xdut.x2.tp) - v(xdut.x2.tn)
-let tank3 = v(xdut.x3.tp) - v(xdut.x3.tn)
-let tank4 = v(xdut.x4.tp) - v(xdut.x4.tn)
+let tank1 = v(xdut.t1p) - v(xdut.t1n)
+let tank2 = v(xdut.t2p) - v(xdut.t2n)
+let tank3 = v(xdut.t3p) - v(xdut.t3n)
+let tank4 = v(xdut.t4p) - v(xdut.t4n)
 wrdata waves_inverted.txt d1 d2 d3 d4 rail tank1 tank2 tank3 tank4
 .endc
 .end

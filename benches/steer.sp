@@ -4,8 +4,8 @@
 
 * outer detune stair, each level held 70 ns, outer elements opposite
 .param t_zero=200n t_plus1=270n t_plus2=340n t_plus3=410n t_plus4=480n t_plus5=550n t_minus1=620n t_minus2=690n t_minus3=760n t_minus4=830n t_minus5=900n
-Vdet1 vdet1x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc+0.1} 270n {vdetc+0.1} 271n {vdetc+0.2} 340n {vdetc+0.2} 341n {vdetc+0.3} 410n {vdetc+0.3} 411n {vdetc+0.4} 480n {vdetc+0.4} 481n {vdetc+0.5} 550n {vdetc+0.5} 551n {vdetc-0.1} 620n {vdetc-0.1} 621n {vdetc-0.2} 690n {vdetc-0.2} 691n {vdetc-0.3} 760n {vdetc-0.3} 761n {vdetc-0.4} 830n {vdetc-0.4} 831n {vdetc-0.5} 900n {vdetc-0.5})
-Vdet4 vdet4x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc-0.1} 270n {vdetc-0.1} 271n {vdetc-0.2} 340n {vdetc-0.2} 341n {vdetc-0.3} 410n {vdetc-0.3} 411n {vdetc-0.4} 480n {vdetc-0.4} 481n {vdetc-0.5} 550n {vdetc-0.5} 551n {vdetc+0.1} 620n {vdetc+0.1} 621n {vdetc+0.2} 690n {vdetc+0.2} 691n {vdetc+0.3} 760n {vdetc+0.3} 761n {vdetc+0.4} 830n {vdetc+0.4} 831n {vdetc+0.5} 900n {vdetc+0.5})
+Vdet1 vdet1x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc+0.04} 270n {vdetc+0.04} 271n {vdetc+0.07} 340n {vdetc+0.07} 341n {vdetc+0.1} 410n {vdetc+0.1} 411n {vdetc+0.13} 480n {vdetc+0.13} 481n {vdetc+0.16} 550n {vdetc+0.16} 551n {vdetc-0.04} 620n {vdetc-0.04} 621n {vdetc-0.07} 690n {vdetc-0.07} 691n {vdetc-0.1} 760n {vdetc-0.1} 761n {vdetc-0.13} 830n {vdetc-0.13} 831n {vdetc-0.16} 900n {vdetc-0.16})
+Vdet4 vdet4x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc-0.04} 270n {vdetc-0.04} 271n {vdetc-0.07} 340n {vdetc-0.07} 341n {vdetc-0.1} 410n {vdetc-0.1} 411n {vdetc-0.13} 480n {vdetc-0.13} 481n {vdetc-0.16} 550n {vdetc-0.16} 551n {vdetc+0.04} 620n {vdetc+0.04} 621n {vdetc+0.07} 690n {vdetc+0.07} 691n {vdetc+0.1} 760n {vdetc+0.1} 761n {vdetc+0.13} 830n {vdetc+0.13} 831n {vdetc+0.16} 900n {vdetc+0.16})
 Vtune vtunex 0 0.9
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0

@@ -277,17 +277,30 @@ def lock_time(run, t_en, step=5e-9):
     return (first - t_en) * 1e9
 
 
+def stepcheck(run):
+    """Steps with the array benches' maximum time step and with half of it."""
+    stop = need(run.params, "t_stop")
+    full = run.state(stop)
+    half = Run(run.folder, waves="waves_half.txt").state(stop)
+    show(full.describe("full") + half.describe("half"))
+    if not (full.all_locked and half.all_locked):
+        raise phase.MeasurementError("the array is not locked in both runs")
+    moved = [abs(phase.wrap(a - b)) for a, b in zip(full.steps, half.steps)]
+    show([f"step_moved_deg = {max(moved):.4f}", f"f_moved_pct = {100 * abs(half.common / full.common - 1):.4f}"])
+
+
 EXTRA = {
     "tune": [],
     "steer": [],
     "system": ["tp", "pd12", "pd23", "pd34", "sample", "done", "sel0", "sel1", "mux_en", "supply"],
     "startup": ["rail", "tank1", "tank2", "tank3", "tank4"],
+    "stepcheck": [],
 }
 
 
 def main(argv=None):
     argv = argv or sys.argv[1:]
-    benches = {"tune": tune, "steer": steer, "system": system, "startup": startup}
+    benches = {"tune": tune, "steer": steer, "system": system, "startup": startup, "stepcheck": stepcheck}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m ebesync.post {'|'.join(benches)}")
     folder = os.environ.get("SIGNOFF_DIR", ".")

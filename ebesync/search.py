@@ -24,8 +24,8 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 # York guess before the first trial: outer detune (V) for 30 degrees at tt, scaled from the
-# steer run at tt (19.5 degrees mean at 0.2 V)
-DV30_GUESS = 0.30
+# steer run at tt (about 30 degrees at 0.07 V)
+DV30_GUESS = 0.07
 TRIALS = 3
 
 # sign of the adjacent step that a positive outer detune (vdet1 up, vdet4 down) gives

@@ -1,5 +1,5 @@
 * one array element: core, tank inductor, followers, one A and one B detector port
-.subckt element vdd vss vtune vda vdb nb nb2 en lp ln rp rn outp outn lop lon sigp sign
+.subckt element vdd vss vtune vda vdb nb nb2 en lp ln rp rn outp outn lop lon sigp sign tp tn
 xcore vdd vss tp tn vtune vda vdb nb en lp ln rp rn vco_core
 xind tp tn vdd ind_diff
 xbuf vdd vss tp tn outp outn nb2 vco_buf

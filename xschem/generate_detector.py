@@ -16,22 +16,26 @@ SIZES = dict(
     # input filters: wRC = 1 at 2.44 GHz with R about 300 ohm and C 217 fF
     filter_w=5.73, filter_l=4.0,
     filter_c=217e-15,
-    limiter_c=5e-15,           # first inverter's input, counted in the A filter's C
+    limiter_c=20e-15,          # first inverter's input; both CF lose it, so both poles sit at R (CF + Cin)
     coupling_side=60,          # 7.2 pF, 33 times the filter C
     bypass_side=60,
     bias_l=100,                # 100 kohm, W 0.35
     # limiter: low-Vt gain stages (they still have overdrive at ss, 1.62 V, -40 C), then standard inverters
-    gain=[(1.0, 2.0), (1.0, 2.0)],
+    # A wide first stage limits harder, so the port delay depends less on the filter amplitude (x at A, 1 at B).
+    gain=[(4.0, 8.0), (2.0, 4.0)],
     chain=[(2.0, 4.0), (4.5, 9.0)],   # nfet kept out of 5 to 7 um: that bin fails BSIM checks at ff, 85 C
     gain_vt=True,
+    replica=(1.0, 2.0),       # the first inverter scaled down; only the ratio sets the trip point
     chain_vt=False,
     ac_coupled=[1],
     latch=[(3, 0.5, 1.0), (4, 1.0, 2.0)],
     stage_coupling_c=100e-15,
     stage_feedback_l=50,
-    # mixer dividers to 0..0.3 V, about 800 ohm Thevenin
+    stage_bias="trip",        # self-bias from the stage output made the duty follow the input amplitude
+    # mixer dividers to 0..0.3 V, about 800 ohm Thevenin; switches 8 um, so Rf per half is 1.2 kohm
     divider_w=1.0, divider_top_l=14.5, divider_bottom_l=2.9,
     switch_w=8.0,
+    dummy_w=4.0,
     rf_w=2.85, rf_l=10.0, cf=2e-12,
 )
 
@@ -101,7 +105,7 @@ class Sheet:
 
 
 def limiter(sheet, x, side, inp, out):
-    """Inverter chain; the stages listed in ac_coupled are AC-coupled and self-biased by a feedback resistor."""
+    """Inverter chain; the stages listed in ac_coupled are AC-coupled and biased through a long resistor."""
     s = SIZES
     upper = side.upper()
     stages = [(n, p, s["gain_vt"]) for n, p in s["gain"]] + [(n, p, s["chain_vt"]) for n, p in s["chain"]]
@@ -111,7 +115,8 @@ def limiter(sheet, x, side, inp, out):
         if k in s["ac_coupled"]:
             coupled = f"ac{side}{k + 1}"
             sheet.cap(f"CA{k + 1}{upper}", x + 200 * k - 100, 400, net, coupled, s["stage_coupling_c"])
-            sheet.res(f"RA{k + 1}{upper}", x + 200 * k, 400, stage_out, coupled, 0.35, s["stage_feedback_l"])
+            bias = "trip" if s["stage_bias"] == "trip" else stage_out
+            sheet.res(f"RA{k + 1}{upper}", x + 200 * k, 400, bias, coupled, 0.35, s["stage_feedback_l"])
             net = coupled
         sheet.inverter(f"{k + 1}{upper}", x + 200 * k, 0, stage_out, net, n_width, p_width, low_vt=low_vt)
         net = stage_out
@@ -119,9 +124,9 @@ def limiter(sheet, x, side, inp, out):
 
 def trip_replica(sheet, x):
     s = SIZES
-    sheet.inverter("R", x, 600, "trip", "trip", *s["gain"][0], low_vt=s["gain_vt"])
+    sheet.inverter("R", x, 600, "trip", "trip", *s["replica"], low_vt=s["gain_vt"])
     sheet.cap("CBYP", x + 200, 700, "trip", "vss", side=s["bypass_side"])
-    sheet.text(x - 100, 880, "trip-point replica of the first inverter, bypassed by 33 C")
+    sheet.text(x - 100, 880, "trip-point replica of the first inverter at a quarter size, bypassed by 33 C")
 
 
 def port(kind, outputs):
@@ -180,6 +185,10 @@ def mixer():
     sheet.mos("nfet_01v8", "MA2", 200, 0, "mix_a", "lon", "low_sign", "vss", width)
     sheet.mos("nfet_01v8", "MB1", 400, 0, "mix_b", "sigp", "low_lop", "vss", width)
     sheet.mos("nfet_01v8", "MB2", 600, 0, "mix_b", "sign", "low_lon", "vss", width)
+    # half-size dummies gated in antiphase take back the charge each switch throws onto its divider
+    for k, (node, gate) in enumerate([("low_sigp", "lon"), ("low_sign", "lop"), ("low_lop", "sign"), ("low_lon", "sigp")]):
+        if s["dummy_w"]:
+            sheet.mos("nfet_01v8", f"MD{k + 1}", 800 + 200 * k, 0, node, gate, node, "vss", s["dummy_w"])
     sheet.res("RFA", 0, 300, "mix_a", "out", s["rf_w"], s["rf_l"])
     sheet.res("RFB", 200, 300, "mix_b", "out", s["rf_w"], s["rf_l"])
     sheet.cap("CF", 400, 300, "out", "vss", s["cf"])

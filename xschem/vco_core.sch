@@ -206,8 +206,8 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l39 sig_type=std_logic lab=vdb}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l40 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l41 sig_type=std_logic lab=vdb}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {fixed tank capacitance} 1320 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -300 0 0 {name=CF model=cap_mim_m3_1 W=16.24 L=16.24 MF=1 spiceprefix=X}
+T {fixed tank capacitance, less the cross capacitors of the links} 1320 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -300 0 0 {name=CF model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -330 0 1 {name=l43 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l44 sig_type=std_logic lab=tn}
 T {coupling resistor halves} -80 180 0 0 0.3 0.3 {}
