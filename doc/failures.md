@@ -57,3 +57,39 @@ error. A 320 ns tune run went from 5.3 to 1.5 CPU-minutes.
 The system bench first reported the select lines 0.8 V off their rails during the reads. The mux moves on the
 clock edge that ends sample, and the check took the whole pulse. Each read is now judged on the middle 80% of
 its sample pulse.
+
+## Steering mended: package pumping and a leading coupling phase
+The early unlock had two causes, found by short runs at tt. Replacing the detectors by linear loads changed
+nothing, while an ideal supply and ground let the array steer to about 45 degrees: the tune and detune lines were
+decoupled only to the board, so the package's ground bounce at twice the carrier pumped every varactor alike.
+About 20 pF of on-chip MIM on each line fixed that (5 pF was not enough). A York fit to the steered runs then gave
+a coupling phase of about +45 degrees, which made the step next to the rising detune line 15 degrees larger than
+the one at the other end. Lagging 98 fF cross capacitors on the links cancel it, and ksplit went from 0.2 to
+-0.1. At tt the steps became 28.6, 32.2 and 28.2 degrees at 0.07 V, and the array held 45 degrees at 0.16 V
+(steering trials on the schematic).
+
+## Detector law off by 13 to 46 degrees
+The B port fed the mixer through a compensated divider of about 1.9 kohm, larger than the 1 kohm filter
+resistor, and charge sharing with the switch nodes at every gate edge broke the averaging that the law relies on.
+The mixer now takes full-swing waves from both ports, divides each with its own resistive divider (about
+800 ohm, no capacitors), and is built as two halves with the ports' roles swapped, so the gate-to-signal skew of
+the halves cancels. Dummy switches in antiphase remove the injected charge that had read V0 4.7% high. The law
+then reads within 2.1, 2.3 and 2.7 degrees at tt, slow and fast (pd_law, schematic).
+
+## Filters' poles apart by the limiter's input capacitance
+The B filter ignored the limiter input capacitance across its R, which put the quadrature 1.5 degrees off at tt.
+Both filters' capacitors are now reduced by that capacitance.
+
+## Limiter at slow
+Inverters biased at their own trip point at ss, -40 C and 1.62 V have about 0.1 V of overdrive and no gain at
+2.44 GHz, so the first limiter never toggled at slow. The gain stages are low-Vt devices, the second stage is
+biased from the trip replica rather than from its own output (self-bias made its duty follow the input
+amplitude), and weak cross-coupled pairs hold the duty near 50%.
+
+## Test mux switches
+Standard-Vt transmission gates had 4.5 kohm at tt and 66 kohm at slow near 0.8 to 1.0 V, because neither
+device conducts there at 1.62 V and -40 C. The channel switches are low-Vt (12/0.15 and 48/0.35), 629 ohm at worst.
+
+## Sequencer clocked twice in co-simulation
+An input between the bridge thresholds reaches the logic as X, and 0 to X then X to 1 are two rising edges to
+the flip-flops. The co-simulation wrapper keeps each input's last known level.
