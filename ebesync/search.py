@@ -142,7 +142,7 @@ def uniform(bench):
 DETUNE_OFFSETS = [-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
 SINGLE_FIRST, SINGLE_LEVEL = 60e-9, 30e-9
 STAIR_FIRST, STAIR_LEVEL = 120e-9, 60e-9
-COARSE = [1.6 * 1.1 ** index for index in range(10)]
+COARSE = [0.6, 1.0, 1.3, 1.6, 1.9, 2.2, 2.5, 2.8, 3.1, 3.4]
 FINE_RATIO = 1.025
 MEASURE_WINDOW = 15e-9
 
@@ -253,7 +253,11 @@ def lockrange(bench):
     while low * FINE_RATIO ** (len(fine) + 1) < high:
         fine.append(low * FINE_RATIO ** (len(fine) + 1))
     if fine:
-        states = stair_states(bench, "fine", [float(np.interp(value, detune, offsets)) for value in fine])
+        # climb the coarse levels again first: a jump from zero detune can lose lock that a ramp keeps
+        approach = coarse[:last + 1]
+        levels = approach + fine
+        states = stair_states(bench, "fine", [float(np.interp(value, detune, offsets)) for value in levels])
+        states = states[len(approach):]
         for value, found in zip(fine, states):
             post.show([f"* fine {value:.3f}%: {found.locked} locked"])
         last = boundary(fine, states)
