@@ -5,7 +5,10 @@ The plan was reviewed before any design work by readers who had no part in it an
 specification and the plan. They worked concrete cases through it by hand (headroom, range, start-up
 and stability at the worst corner, the logic's sequences, the CPU time of the longest run) and reported
 only faults they could show. A second reading found R11 to R13, and the changed plan was read once more
-by a reader who had not written the fixes (R14 to R18). The table keeps each fault with the test or run
+by a reader who had not written the fixes (R14 to R18). The first cut on transistors changed the plan in four
+places (bypassed tune and detune lines, lagging cross capacitors on the links, ksplit = -0.1, a two-half
+resistive-divider mixer). One more reader who had no part in those changes worked cases through them by hand
+(C1 to C5); those rows have no fix yet unless the row says so. The table keeps each fault with the test or run
 that covers it. "Open" in the last column means the covering run exists but does not yet pass, or has
 not been run at the corner that matters; the pending list carries those items.
 
@@ -145,3 +148,38 @@ not been run at the corner that matters; the pending list carries those items.
      - breaks the lock time
      - The lock time is the worse of independent seeds and one element seeded in inverted polarity.
      - `startup` runs both cases.
+   * - C1
+     - At tt the steps at 0.07 V are 28.6, 32.2 and 28.2 degrees, a spread of 4 degrees with no mismatch. The
+       production test wants every pair within 2 degrees of its target, and the uniform budget adds 3 degrees of
+       mismatch to this, 7 against 6. York's chain says the middle step wants ksplit near -0.22 at 30 degrees.
+     - breaks production-test target and uniform margin
+     - Not yet: ksplit to be set from the model at 30 degrees and checked at 20 and 40.
+     - `uniform` (16 samples) and `prodtest` miss at 20, 30, 40; the model case at 30 degrees (not built).
+   * - C2
+     - The cross capacitors cancel a lead that rides on the resistive link, but res and cap move together at the
+       corners, so C_x R_c moves +27% at slow and -24% at fast. The residual coupling phase gives an end step
+       difference of about 1.9 degrees at 30 degrees and 3.8 at 40 degrees at slow.
+     - uniform and production-test target at slow and fast
+     - Not yet: a lagging network that tracks R_c, or a measured coupling phase per corner.
+     - `steer` at slow and fast (run before this review), the model's coupling phase per corner (not built).
+   * - C3
+     - "Every element sees the same load" holds only for the MIMs: link wiring loads the inner tanks alone, and
+       each fF of difference costs 0.65 degrees of spread at 30 degrees and 0.28 degrees of zero-detune step,
+       which V0 then carries into the production-test read. The MIMs' plate order also puts a bottom-plate
+       gradient along the array.
+     - uniform and production test, in layout
+     - Not yet: dummy link runs on the end elements, split cross capacitors with swapped plates, and
+       floorplan wire loads in the top level.
+     - Array benches with floorplan wire loads, printing the zero-detune steps (not built).
+   * - C4
+     - One lumped 20 pF bypass per line at the top level: a shared line run of 100 to 300 um adds 3 to 12 ohm at
+       twice the carrier, back to the 5 pF case that failed, so the early unlock would return in silicon.
+     - steering, uniform, locking range in layout
+     - Not yet: a bypass at the varactor tap of every core, and line-segment inductance in the top level.
+     - `steer` with 0.3 nH line segments and one bypass against a distributed bypass (not built).
+   * - C5
+     - Cancelling the quadrature part leaves the in-phase coupling at dw_L cos(Phi): 1.84% at tt and 1.59% at the
+       res-high-hot crossing on the plan's 2.6%, or 2.08% on the tt balance that was measured.
+     - locking range
+     - Not yet: Rc lowered by cos(Phi) with C_x scaled with it, if `lockrange` shows the shortfall.
+     - `lockrange` at every corner and at the res-high-hot crossing (crossing not run yet).
