@@ -40,7 +40,42 @@ SystemVerilog test sequencer.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim` on the
+bench named, at the corner given; the model is not built yet. `signoff/pending` lists what is not met.
+
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg | 45.3 | 43.8 | 42.4 | `steer` |
+| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 5.77 | | | `uniform` |
+| mean step of the uniform run, 16 samples | 27 to 33 deg | 28.5 to 30.5 | | | `uniform` |
+| locked frequency at vtune 0 V | at most 2.40 GHz | | 2.255 | 2.358 | `tune` |
+| locked frequency at vtune 1.8 V | at least 2.48 GHz | | 2.542 | 2.705 | `tune` |
+| start-up to 90% amplitude, worst element and seed case | at most 50 ns | | 7.4 | | `startup` |
+| final differential amplitude, smallest element | at least 0.6 V | | 0.790 | | `startup` |
+| enable to lock, worse of independent and inverted seeds | at most 200 ns | | 105 | | `startup` |
+| bias rail step at enable | at most 0.35% (plan) | | 0.165 | | `startup` |
+| supply power, locked and steered | at most 72 mW | 56.6 | | | `system` |
+| outputs locked with the sequencer completing (function) | 4 | 4 | | | `system` |
+| sequencer testbench failures, checks, unknowns after reset | 0, at least 1, 0 | 0, 693, 0 | | | `seq` |
+
+The tt frequency at vtune 0 V was not rerun after the last change to the tank (2.235 GHz before it, and the
+tank centre then moved up by 2.4%). In the system run at tt the outputs steered to -28.7, -32.3 and -28.3
+degrees at +0.07 V of outer detune and to the mirror image at -0.07 V, at 2.408 GHz, with every read of the
+sequencer within 0.22% of its detector.
+
+Halving the maximum time step from 8 to 4 ps moved no step by more than 0.07 degrees and the frequency by
+0.11% (`stepcheck` at tt, schematic, run on the design before the steering change).
+
+## Simulation cost
+
+| bench | corner | CPU (design runs, 8 ps step) |
+|---|---|---|
+| `system`, 1.72 us | tt | about 10 CPU-minutes |
+| `tune`, 320 ns | each | about 1.5 CPU-minutes |
+| `steer`, 900 ns | each | about 5 CPU-minutes |
+| `prodtest`, searches plus 1.72 us | each target | about 13 CPU-minutes |
+
+CI_RUN_TABLE
 
 ## Commands
 
