@@ -93,3 +93,8 @@ device conducts there at 1.62 V and -40 C. The channel switches are low-Vt (12/0
 ## Sequencer clocked twice in co-simulation
 An input between the bridge thresholds reaches the logic as X, and 0 to X then X to 1 are two rising edges to
 the flip-flops. The co-simulation wrapper keeps each input's last known level.
+
+## Production-test bench reads no supply
+Every prodtest run ends with "the deck sets no numeric .param vdd": the read check takes vdd from the deck's
+own .param lines, and the search bench's decks include the corner header rather than hold it. The bench needs
+the supply from SIGNOFF_VDD. Until then the production-test rows are not measured.
