@@ -48,18 +48,17 @@ bench named, at the corner given; the model is not built yet. `signoff/pending` 
 | steering reach, smallest adjacent step at the furthest locked level | at least 40 deg | 45.3 | 43.8 | 42.4 | `steer` |
 | spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 5.77 | | | `uniform` |
 | mean step of the uniform run, 16 samples | 27 to 33 deg | 28.5 to 30.5 | | | `uniform` |
-| locked frequency at vtune 0 V | at most 2.40 GHz | | 2.255 | 2.358 | `tune` |
-| locked frequency at vtune 1.8 V | at least 2.48 GHz | | 2.542 | 2.705 | `tune` |
+| locked frequency at vtune 0 V | at most 2.40 GHz | 2.309 | 2.255 | 2.358 | `tune` |
+| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.642 | 2.542 | 2.705 | `tune` |
 | start-up to 90% amplitude, worst element and seed case | at most 50 ns | | 7.4 | | `startup` |
 | final differential amplitude, smallest element | at least 0.6 V | | 0.790 | | `startup` |
 | enable to lock, worse of independent and inverted seeds | at most 200 ns | | 105 | | `startup` |
 | bias rail step at enable | at most 0.35% (plan) | | 0.165 | | `startup` |
 | supply power, locked and steered | at most 72 mW | 56.6 | | | `system` |
-| outputs locked with the sequencer completing (function) | 4 | 4 | | | `system` |
+| outputs locked with the sequencer completing (function) | 4 | 4 | 4 | 4 | `system` |
 | sequencer testbench failures, checks, unknowns after reset | 0, at least 1, 0 | 0, 693, 0 | | | `seq` |
 
-The tt frequency at vtune 0 V was not rerun after the last change to the tank (2.235 GHz before it, and the
-tank centre then moved up by 2.4%). In the system run at tt the outputs steered to -28.7, -32.3 and -28.3
+The tt frequencies come from the CI run, the others from design runs of the same netlists. In the system run at tt the outputs steered to -28.7, -32.3 and -28.3
 degrees at +0.07 V of outer detune and to the mirror image at -0.07 V, at 2.408 GHz, with every read of the
 sequencer within 0.22% of its detector.
 
@@ -75,7 +74,24 @@ Halving the maximum time step from 8 to 4 ps moved no step by more than 0.07 deg
 | `steer`, 900 ns | each | about 5 CPU-minutes |
 | `prodtest`, searches plus 1.72 us | each target | about 13 CPU-minutes |
 
-CI_RUN_TABLE
+The CI run on a clean clone (.ci/run, 8 cores) took 50 minutes of wall time in `signoff run` (2993 s for the
+specification check). signoff's report carries no CPU time per run, so the table gives each run's wall time from
+its run folder; with at most eight runs at once on eight cores this is close to its CPU time. The sum is about
+310 CPU-minutes, above the plan's 240, and the production-test runs take most of it.
+
+| bench | runs | wall time per run in CI |
+|---|---|---|
+| `system` | tt, slow, fast | 15.8, 13.5, 19.8 min |
+| `prodtest` | three targets at each corner | 17 to 24 min |
+| `steer` | each corner | 7 min |
+| `startup` | slow | 6.5 min |
+| `lockrange` | each corner | 5 min (each ends at the first stair level) |
+| `tune` | each corner | 2.5 min |
+| `uniform` | 16 mismatch samples at tt | about 2 min |
+
+That CI run ended SIGNOFF FAIL on one item: the production-test row, which fails on a measurement error in
+its bench and was not yet on the pending list; it is listed now. Every other failing item was on the list.
+In it, `system` at fast also locked all four outputs through the sequence (74.4 mW at 1.98 V and 85 C).
 
 ## Commands
 
