@@ -77,12 +77,13 @@ def run_of(bench, name, extra=()):
     return post.Run(bench.folder, extra=extra, waves=f"{name}.txt", deck=f"{name}.sp")
 
 
-def steady_deck(name, dv, t_stop, vtune=0.9):
+def array_deck(name, params, vdet1, vdet4, vtune=0.9):
+    """Deck body of the array with its detune lines driven as given, writing the four outputs to NAME.txt."""
     return f"""
-.param dv={dv:.6f} t_stop={t_stop:.4g}
+.param {params}
 Vtune vtunex 0 {vtune}
-Vdet1 vdet1x 0 {{vdetc+dv}}
-Vdet4 vdet4x 0 {{vdetc-dv}}
+Vdet1 vdet1x 0 {vdet1}
+Vdet4 vdet4x 0 {vdet4}
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
@@ -97,6 +98,10 @@ run
 {DIFFERENTIAL}
 wrdata {name}.txt d1 d2 d3 d4
 .endc"""
+
+
+def steady_deck(name, dv, t_stop, vtune=0.9):
+    return array_deck(name, f"dv={dv:.6f} t_stop={t_stop:.4g}", "{vdetc+dv}", "{vdetc-dv}", vtune)
 
 
 def corrected(dv, measured_deg, target_deg):
@@ -200,25 +205,8 @@ def stair_states(bench, name, dvs):
     t_stop = STAIR_FIRST + len(dvs) * STAIR_LEVEL
     plus = [f"{{vdetc+{dv:.5f}}}" for dv in dvs]
     minus = [f"{{vdetc-{dv:.5f}}}" for dv in dvs]
-    body = f"""
-.param t_stop={t_stop:.4g}
-Vtune vtunex 0 0.9
-Vdet1 vdet1x 0 pwl({pwl(plus, STAIR_FIRST, STAIR_LEVEL)})
-Vdet4 vdet4x 0 pwl({pwl(minus, STAIR_FIRST, STAIR_LEVEL)})
-Vsel0 sel0 0 0
-Vsel1 sel1 0 0
-Vmuxen mux_en 0 0
-{OUTPUT_SAVES}
-.tran 8p {{t_stop}} 0 8p
-.control
-set num_threads=1
-option klu
-set wr_singlescale
-set wr_vecnames
-run
-{DIFFERENTIAL}
-wrdata {name}.txt d1 d2 d3 d4
-.endc"""
+    body = array_deck(name, f"t_stop={t_stop:.4g}", f"pwl({pwl(plus, STAIR_FIRST, STAIR_LEVEL)})",
+                      f"pwl({pwl(minus, STAIR_FIRST, STAIR_LEVEL)})")
     bench.simulate(name, "array over a stair of symmetric outer detune", body)
     run = run_of(bench, name)
     return [run.state(STAIR_FIRST + (index + 1) * STAIR_LEVEL) for index in range(len(dvs))]
