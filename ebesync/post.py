@@ -152,11 +152,15 @@ def steer(run):
           f"reach_deg = {min(reach(plus), reach(minus)):.3f}"])
 
 
-def reads(run, starts=3):
+def reads(run, starts=3, vdd=None):
     """The sequencer's reads: each sample pulse with the detector it should show and what tp showed.
 
+    The supply comes from the deck's own .param vdd unless given (decks that include the corner header).
     Returns (reads, problems); every read is (start, end, channel, tp, detector)."""
-    vdd = need(run.params, "vdd")
+    if vdd is None:
+        vdd = need(run.params, "vdd")
+    elif not vdd > 0:
+        raise phase.MeasurementError(f"supply of {vdd} V given for the reads")
     time, waves = run.time, run.waves
     samples = pulses(time, waves["sample"], vdd / 2)
     done_rises, _ = edges(time, waves["done"], vdd / 2)

@@ -146,7 +146,9 @@ def uniform(bench):
 # free-running detune sweep of one element, and the array's stairs
 DETUNE_OFFSETS = [-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
 SINGLE_FIRST, SINGLE_LEVEL = 60e-9, 30e-9
-STAIR_FIRST, STAIR_LEVEL = 120e-9, 60e-9
+# The array locks within about 110 ns of enable (startup at slow: 105 ns), so the stair starts at 200 ns;
+# each level gives 40 ns for the phases to settle after its step before the 50 ns lock window.
+STAIR_FIRST, STAIR_LEVEL = 200e-9, 90e-9
 COARSE = [0.6, 1.0, 1.3, 1.6, 1.9, 2.2, 2.5, 2.8, 3.1, 3.4]
 FINE_RATIO = 1.025
 MEASURE_WINDOW = 15e-9
@@ -279,7 +281,7 @@ def prodtest(bench):
     body = f".param dv_state={dv:.6f}\n" + sequence_text()
     bench.simulate("waves", f"production test at {target:g} degrees through the sequencer", body)
     run = run_of(bench, "waves", extra=post.EXTRA["system"])
-    found, problems = post.reads(run)
+    found, problems = post.reads(run, vdd=bench.vdd)
     if problems:
         raise phase.MeasurementError("; ".join(problems))
     errors, misses, lines = [], [], []
