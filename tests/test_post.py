@@ -78,3 +78,48 @@ def test_schedule_reads_numbers_with_units(tmp_path):
 def test_number_refuses_garbage():
     with pytest.raises(phase.MeasurementError):
         post.number("abc")
+
+
+class _Sequence:
+    """A synthetic tester record: three starts of three reads, the mux on each detector in turn."""
+
+    def __init__(self, vdd=1.8, params=None, wrong_pin=None):
+        self.params = params or {}
+        self.time = np.linspace(0.0, 1.2e-6, 120001)
+        levels = {"pd12": 0.60, "pd23": 0.61, "pd34": 0.62}
+        self.waves = {name: np.zeros_like(self.time) for name in ["sample", "done", "sel0", "sel1", "mux_en", "tp"]}
+        self.waves.update({name: np.full_like(self.time, value) for name, value in levels.items()})
+        self.waves["mux_en"][:] = vdd
+        for start in range(3):
+            for channel in range(3):
+                t0 = 100e-9 + start * 400e-9 + channel * 100e-9
+                dwell = (self.time >= t0) & (self.time < t0 + 100e-9)
+                self.waves["sel0"][dwell] = vdd * (channel & 1)
+                self.waves["sel1"][dwell] = vdd * (channel >> 1)
+                pin = levels[["pd12", "pd23", "pd34"][channel]]
+                if wrong_pin is not None and (start, channel) == wrong_pin:
+                    pin *= 1.05
+                self.waves["tp"][dwell] = pin
+                self.waves["sample"][(self.time >= t0 + 80e-9) & (self.time < t0 + 100e-9)] = vdd
+            self.waves["done"][(self.time >= 100e-9 + start * 400e-9 + 300e-9)
+                               & (self.time < 100e-9 + start * 400e-9 + 320e-9)] = vdd
+
+    def average(self, name, start, stop):
+        inside = (self.time >= start) & (self.time <= stop)
+        return float(self.waves[name][inside].mean())
+
+
+def test_reads_take_the_supply_from_the_deck_or_from_the_caller():
+    found, problems = post.reads(_Sequence(params={"vdd": 1.8}))
+    assert problems == [] and [read[2] for read in found] == [0, 1, 2] * 3
+    found, problems = post.reads(_Sequence(), vdd=1.8)
+    assert problems == [] and len(found) == 9
+    with pytest.raises(phase.MeasurementError):
+        post.reads(_Sequence())
+    with pytest.raises(phase.MeasurementError):
+        post.reads(_Sequence(), vdd=float("nan"))
+
+
+def test_reads_flag_a_pin_off_its_detector():
+    _, problems = post.reads(_Sequence(wrong_pin=(1, 2)), vdd=1.8)
+    assert len(problems) == 1 and "read 5" in problems[0] and "pd34" in problems[0]
