@@ -54,6 +54,10 @@ bench named, at the corner given; the model is not built yet. `signoff/pending` 
 | final differential amplitude, smallest element | at least 0.6 V | | 0.790 | | `startup` |
 | enable to lock, worse of independent and inverted seeds | at most 200 ns | | 105 | | `startup` |
 | bias rail step at enable | at most 0.35% (plan) | | 0.165 | | `startup` |
+| locking range, largest symmetric free-running detune held locked | at least 2% | 2.15 | 2.63 | 2.05 | `lockrange` |
+| first unlocked stair level above it | within 5% above | 2.20 | 2.69 | 2.10 | `lockrange` |
+| production-test read error at the 30 deg target, worst pair and sign | at most 5 deg (not met) | 8.04 | | | `prodtest` |
+| production-test steps against the 30 deg target | at most 2 deg (not met) | 2.27 | | | `prodtest` |
 | supply power, locked and steered | at most 72 mW | 56.6 | | | `system` |
 | outputs locked with the sequencer completing (function) | 4 | 4 | 4 | 4 | `system` |
 | sequencer testbench failures, checks, unknowns after reset | 0, at least 1, 0 | 0, 693, 0 | | | `seq` |
@@ -62,8 +66,14 @@ The tt frequencies come from the CI run, the others from design runs of the same
 degrees at +0.07 V of outer detune and to the mirror image at -0.07 V, at 2.408 GHz, with every read of the
 sequencer within 0.22% of its detector.
 
-Halving the maximum time step from 8 to 4 ps moved no step by more than 0.07 degrees and the frequency by
-0.11% (`stepcheck` at tt, schematic, run on the design before the steering change).
+The lock-range and production-test figures come from design runs (`signoff sim`, schematic) at commit
+a1593b5, the commit that gave the production-test bench the corner's supply and the lock-range stair 40 ns of
+settling per level. In the production test at tt the detector read the 30 degree steps as 24.7, 28.9 and 26.0
+degrees one way and 20.2, 25.2 and 22.5 the other; the cause is in `doc/failures.md`.
+
+Halving the maximum time step from 8 to 4 ps moved no step by more than 0.06 degrees and the frequency by
+0.088% (`stepcheck` at tt, schematic, at 0.1 V of outer detune: steps -34.4, -38.1 and -35.2 degrees, on the
+current design; the first check, before the steering change, gave 0.07 degrees and 0.11%).
 
 ## Simulation cost
 
@@ -99,7 +109,7 @@ In it, `system` at fast also locked all four outputs through the sequence (74.4 
 |---|---|
 | `make bench BENCH=system CORNER=tt` | the main job: the whole circuit at tt with the sequencer, printing the four outputs' phases in each state and the supply power |
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
-| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, mux settling, sequencer drive) |
+| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check) |
 
 ## Required tools
 

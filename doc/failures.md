@@ -95,6 +95,38 @@ An input between the bridge thresholds reaches the logic as X, and 0 to X then X
 the flip-flops. The co-simulation wrapper keeps each input's last known level.
 
 ## Production-test bench reads no supply
-Every prodtest run ends with "the deck sets no numeric .param vdd": the read check takes vdd from the deck's
-own .param lines, and the search bench's decks include the corner header rather than hold it. The bench needs
-the supply from SIGNOFF_VDD. Until then the production-test rows are not measured.
+Every prodtest run ended with "the deck sets no numeric .param vdd": the read check took vdd from the deck's
+own .param lines, and the search bench's decks include the corner header rather than hold it. The search
+benches now pass the corner's supply (SIGNOFF_VDD) to the read check, which fails on a supply that is not a
+positive number.
+
+## Lock range read unlocked at its first stair level
+The lock-range stair started at 120 ns with levels of 60 ns, so each level had 10 ns to settle before its 50 ns
+lock window. At tt in CI the first level (0.6%) read unlocked although every level from 1.0 to 1.9% held: the
+array had not finished locking from enable. The stair now starts at 200 ns with 90 ns levels (40 ns to settle);
+the design runs then read 2.15, 2.63 and 2.05% at tt, slow and fast, each with an unlocked level within 5% above.
+
+## Production-test reads 2 to 8 degrees low (open)
+With the bench mended, the production test at tt for 30 degrees read the steps -28.7, -32.3 and -28.3 as 24.7,
+28.9 and 26.0 degrees, and the mirror steps as 20.2, 25.2 and 22.5 (8.04 degrees worst against 5). V0 in the
+array is 0.190 V, against 0.174 V for the same detector in its law bench with sine inputs of the array's
+amplitude at 2.40 GHz. Steady array runs at 0 and +-0.07 V of outer detune (tt, schematic, diagnostic decks
+outside the repository) showed what the law bench leaves out:
+- every follower output carries a common-mode second harmonic of about 0.04 V peak on 0.22 V, from the tank's
+  common mode (0.12 V at 2f on 0.41 V); each output then sits above its mean for 55% of the period, and the
+  single-ended limiters pass that on, so sigp and sign are both high at once for part of each period. Added to
+  the law bench as sources, it moved the error at 30 degrees from -1.6 to -2.5 degrees;
+- the on-chip ground sits 6.3 mV above the tester's through the package, which is 3.3% of V0, about 1 degree at
+  30 degrees; without the package the reads were still 2 to 5 degrees low;
+- once steered, the elements' amplitudes spread from 0.21 to 0.25 V a side, and the ports' delays follow their
+  input amplitude: with 0.16 and 0.22 V on the two ports (and the second harmonic) the law bench read zero
+  phase as -6.3 degrees.
+Tried once: a cross-coupled inverter pair on the limiters' first stage (1/2 um, diagnostic netlists from the
+generator's size options). With equal amplitudes and the second harmonic the law bench error fell from 3.6 to
+1.2 degrees, but in the steady array the worst read error only went from 7.0 to 6.5 degrees, and with unequal
+amplitudes the law bench error grew from 5.8 to 7.4 degrees, so it was not taken. The bench pd_law_array now
+holds the array's inputs (second harmonic, 10% amplitude step between the pair); at tt it reads zero phase as
+-2.2 degrees and 30 degrees 4.5 degrees low one way and 0.0 the other, 5.5 degrees worst (pd_law_array at tt,
+schematic, signoff sim), much as the array does. The next attempt has to make the port delay independent of
+amplitude and reject the common mode ahead of the limiters. The
+production-test rows stay in signoff/pending.
