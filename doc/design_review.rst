@@ -155,6 +155,8 @@ not been run at the corner that matters; the pending list carries those items.
      - breaks production-test target and uniform margin
      - Not yet: ksplit to be set from the model at 30 degrees and checked at 20 and 40.
      - `uniform` (16 samples) and `prodtest` miss at 20, 30, 40; the model case at 30 degrees (not built).
+       Open: in the CI run at 97b6b72 the production-test steps missed their target by 1.80 to 7.62 degrees;
+       at slow the middle step ran about 7 degrees above the outer two (20 degrees: -22.0, -27.5, -20.8).
    * - C2
      - The cross capacitors cancel a lead that rides on the resistive link, but res and cap move together at the
        corners, so C_x R_c moves +27% at slow and -24% at fast. The residual coupling phase gives an end step

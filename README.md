@@ -40,8 +40,9 @@ SystemVerilog test sequencer.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim` on the
-bench named, at the corner given; the model is not built yet. `signoff/pending` lists what is not met.
+Every figure below comes from the schematic (no layout is drawn yet) in the CI run at commit 97b6b72
+(`.ci/run` on a clean clone, `signoff run`), on the bench named, at the corner given; the model is not built
+yet. `signoff/pending` lists what is not met.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -56,52 +57,41 @@ bench named, at the corner given; the model is not built yet. `signoff/pending` 
 | bias rail step at enable | at most 0.35% (plan) | | 0.165 | | `startup` |
 | locking range, largest symmetric free-running detune held locked | at least 2% | 2.15 | 2.63 | 2.05 | `lockrange` |
 | first unlocked stair level above it | within 5% above | 2.20 | 2.69 | 2.10 | `lockrange` |
-| production-test read error at the 30 deg target, worst pair and sign | at most 5 deg (not met) | 8.04 | | | `prodtest` |
-| production-test steps against the 30 deg target | at most 2 deg (not met) | 2.27 | | | `prodtest` |
-| supply power, locked and steered | at most 72 mW | 56.6 | | | `system` |
+| production-test read error, worst of the 20, 30 and 40 deg targets | at most 5 deg (not met) | 9.83 | 9.47 | 8.48 | `prodtest` |
+| the same at the 30 deg target | at most 5 deg (not met) | 8.04 | 7.46 | 6.67 | `prodtest` |
+| production-test steps against their target, worst of the three targets | at most 2 deg (not met) | 3.72 | 7.62 | 3.36 | `prodtest` |
+| the same at the 30 deg target | at most 2 deg (not met) | 2.27 | 7.56 | 2.55 | `prodtest` |
+| supply power, locked and steered | at most 72 mW (tt) | 56.6 | 42.3 | 74.4 | `system` |
 | outputs locked with the sequencer completing (function) | 4 | 4 | 4 | 4 | `system` |
 | sequencer testbench failures, checks, unknowns after reset | 0, at least 1, 0 | 0, 693, 0 | | | `seq` |
 
-The tt frequencies come from the CI run, the others from design runs of the same netlists. In the system run at tt the outputs steered to -28.7, -32.3 and -28.3
-degrees at +0.07 V of outer detune and to the mirror image at -0.07 V, at 2.408 GHz, with every read of the
-sequencer within 0.22% of its detector.
-
-The lock-range and production-test figures come from design runs (`signoff sim`, schematic) at commit
-a1593b5, the commit that gave the production-test bench the corner's supply and the lock-range stair 40 ns of
-settling per level. In the production test at tt the detector read the 30 degree steps as 24.7, 28.9 and 26.0
-degrees one way and 20.2, 25.2 and 22.5 the other; the cause is in `doc/failures.md`.
+In the system run at tt the outputs steered to -28.7, -32.3 and -28.3 degrees at +0.07 V of outer detune and
+to the mirror image at -0.07 V, at 2.408 GHz, with every read of the sequencer within 0.22% of its detector.
+In the production test at tt the detector read the 30 degree steps as 24.7, 28.9 and 26.0 degrees one way and
+20.2, 25.2 and 22.5 the other; the causes found so far are in `doc/failures.md`. At slow the middle step runs
+about 7 degrees above the outer two (review finding C1), so the production-test steps miss their target there.
 
 Halving the maximum time step from 8 to 4 ps moved no step by more than 0.06 degrees and the frequency by
-0.088% (`stepcheck` at tt, schematic, at 0.1 V of outer detune: steps -34.4, -38.1 and -35.2 degrees, on the
-current design; the first check, before the steering change, gave 0.07 degrees and 0.11%).
+0.088% (`stepcheck` at tt, schematic, a design run at commit a1593b5, at 0.1 V of outer detune: steps -34.4,
+-38.1 and -35.2 degrees; the first check, before the steering change, gave 0.07 degrees and 0.11%).
 
 ## Simulation cost
 
-| bench | corner | CPU (design runs, 8 ps step) |
-|---|---|---|
-| `system`, 1.72 us | tt | about 10 CPU-minutes |
-| `tune`, 320 ns | each | about 1.5 CPU-minutes |
-| `steer`, 900 ns | each | about 5 CPU-minutes |
-| `prodtest`, searches plus 1.72 us | each target | about 13 CPU-minutes |
-
-The CI run on a clean clone (.ci/run, 8 cores) took 50 minutes of wall time in `signoff run` (2993 s for the
-specification check). signoff's report carries no CPU time per run, so the table gives each run's wall time from
-its run folder; with at most eight runs at once on eight cores this is close to its CPU time. The sum is about
-310 CPU-minutes, above the plan's 240, and the production-test runs take most of it.
+The CI run at 97b6b72 on a clean clone (`.ci/run`, 8 cores, signoff's default parallel runs) took 2991 s of
+wall time, nearly all of it (2989 s) in the specification check, and 345.6 CPU-minutes of user time and 2.2 of system
+time (the job's children, as the shell's `times` at the end of `.ci/run` gives them). That is above the plan's 240 CPU-minutes; the nine production-test runs
+take more than half of it. signoff's report carries no CPU time per run, so the table gives each run's wall
+time from its run folder; with at most eight runs at once on eight cores this is close to its CPU time.
 
 | bench | runs | wall time per run in CI |
 |---|---|---|
-| `system` | tt, slow, fast | 15.8, 13.5, 19.8 min |
-| `prodtest` | three targets at each corner | 17 to 24 min |
-| `steer` | each corner | 7 min |
-| `startup` | slow | 6.5 min |
-| `lockrange` | each corner | 5 min (each ends at the first stair level) |
-| `tune` | each corner | 2.5 min |
+| `prodtest` | three targets at each corner | 17 to 26 min |
+| `system`, 1.72 us | tt, slow, fast | 16.2, 13.2, 20.1 min |
+| `lockrange`, two stairs of up to 1.1 us | each corner | 16 min |
+| `startup` | slow | 6.7 min |
+| `steer`, 900 ns | each corner | 6 min |
+| `tune`, 320 ns | each corner | 2.3 min |
 | `uniform` | 16 mismatch samples at tt | about 2 min |
-
-That CI run ended SIGNOFF FAIL on one item: the production-test row, which fails on a measurement error in
-its bench and was not yet on the pending list; it is listed now. Every other failing item was on the list.
-In it, `system` at fast also locked all four outputs through the sequence (74.4 mW at 1.98 V and 85 C).
 
 ## Commands
 
