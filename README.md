@@ -66,7 +66,7 @@ yet. `signoff/pending` lists what is not met.
 | sequencer testbench failures, checks, unknowns after reset | 0, at least 1, 0 | 0, 693, 0 | | | `seq` |
 
 In the system run at tt the outputs steered to -28.7, -32.3 and -28.3 degrees at +0.07 V of outer detune and
-to the mirror image at -0.07 V, at 2.408 GHz, with every read of the sequencer within 0.22% of its detector.
+to the mirror image at -0.07 V, at 2.408 GHz, with every read of the sequencer within 0.019% of its detector.
 In the production test at tt the detector read the 30 degree steps as 24.7, 28.9 and 26.0 degrees one way and
 20.2, 25.2 and 22.5 the other; the causes found so far are in `doc/failures.md`. At slow the middle step runs
 about 7 degrees above the outer two (review finding C1), so the production-test steps miss their target there.
@@ -78,9 +78,9 @@ Halving the maximum time step from 8 to 4 ps moved no step by more than 0.06 deg
 ## Simulation cost
 
 The CI run at 97b6b72 on a clean clone (`.ci/run`, 8 cores, signoff's default parallel runs) took 2991 s of
-wall time, nearly all of it (2989 s) in the specification check, and 345.6 CPU-minutes of user time and 2.2 of system
-time (the job's children, as the shell's `times` at the end of `.ci/run` gives them). That is above the plan's 240 CPU-minutes; the nine production-test runs
-take more than half of it. signoff's report carries no CPU time per run, so the table gives each run's wall
+wall time, nearly all of it (2989 s) in the specification check, and 345.6 CPU-minutes of user time and 2.2
+of system time (the job's children, as the shell's `times` at the end of `.ci/run` gives them). That is above
+the plan's 240 CPU-minutes; the nine production-test runs take more than half of it. signoff's report carries no CPU time per run, so the table gives each run's wall
 time from its run folder; with at most eight runs at once on eight cores this is close to its CPU time.
 
 | bench | runs | wall time per run in CI |
