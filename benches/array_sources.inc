@@ -1,7 +1,7 @@
 * sources and loads of the array benches, as the port table gives them
 .include spice/ebesync.spice
 
-.param vdetc='vdd-0.76'
+.param vdetc='vdd-1.18'
 * Tank noise for start-up: 4kT/Rp with Rp = 610 ohm is 2.7e-23 A^2/Hz, which a
 * random current held for 20 ps matches at 0.82 uA rms. Seeded, so runs repeat.
 .param kick_rms=0.82u kick_share=0 kick_pol3=1

@@ -1,7 +1,7 @@
 * one element alone with its bias, sources and loads as in the array, for free-running frequency
 .include spice/ebesync.spice
 
-.param vdetc='vdd-0.76' kick_rms=0.82u
+.param vdetc='vdd-1.18' kick_rms=0.82u
 
 * supply and ground through the package
 Vsupply vbat 0 {vdd}

@@ -2,7 +2,7 @@
 .include spice/ind_diff.spice
 
 .param ksplit=0.2
-.param vdetc='vdd-0.76'
+.param vdetc='vdd-1.18'
 .param ibias_dc=50u
 .param t_en=2n kick_rms=1u t_kick=12n
 
