@@ -212,8 +212,8 @@ C {devices/lab_pin.sym} 1400 -330 0 1 {name=l43 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l44 sig_type=std_logic lab=tn}
 T {coupling resistor halves} -80 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RC0
-W=3
-L=1.46
+W=2.85
+L=1.325
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -221,8 +221,8 @@ C {devices/lab_pin.sym} 0 270 0 1 {name=l45 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l46 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RC1
-W=3
-L=1.46
+W=2.85
+L=1.325
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -230,8 +230,8 @@ C {devices/lab_pin.sym} 200 270 0 1 {name=l48 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l49 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RC2
-W=3
-L=1.46
+W=2.85
+L=1.325
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -239,8 +239,8 @@ C {devices/lab_pin.sym} 400 270 0 1 {name=l51 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l52 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RC3
-W=3
-L=1.46
+W=2.85
+L=1.325
 model=res_high_po
 spiceprefix=X
 mult=1}
