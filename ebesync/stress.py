@@ -156,17 +156,29 @@ def worst(columns, found, windows):
         return columns[node][inside]
 
     kinds = {"vgs": {}, "vgd": {}, "vds": {}}
+    each = {}
     for device in found:
         drain, gate, source = voltage(device.drain), voltage(device.gate), voltage(device.source)
         kinds["vgs"][device.name] = float(np.max(np.abs(gate - source)))
         kinds["vgd"][device.name] = float(np.max(np.abs(gate - drain)))
         kinds["vds"][device.name] = float(np.max(np.abs(drain - source)))
+        each[device.name] = max(kinds[kind][device.name] for kind in kinds)
     largest = {}
     for kind, values in kinds.items():
         name = max(values, key=values.get)
         largest[kind] = (values[name], name)
     kind = max(largest, key=lambda key: largest[key][0])
-    return (largest[kind][0], largest[kind][1], kind), largest
+    return (largest[kind][0], largest[kind][1], kind), largest, each
+
+
+def by_block(each):
+    """Largest stress in each instance directly under the element (x1.xcore, x1.xbuf, ...)."""
+    blocks = {}
+    for name, volts in each.items():
+        parts = name.split(".")
+        block = parts[1] if len(parts) > 2 else parts[0]
+        blocks[block] = max(blocks.get(block, 0.0), volts)
+    return blocks
 
 
 def read_nodes(path):
@@ -234,11 +246,12 @@ def main():
     bench.simulate("stress", "one element's device stress with the lines at both ends", deck_body(found),
                    array=False)
     columns = read_nodes(bench.folder / "stress.txt")
-    (volts, name, kind), largest = worst(columns, found, windows())
+    (volts, name, kind), largest, each = worst(columns, found, windows())
     lines = [f"* {len(found)} thin-oxide devices in the element",
              f"* worst: {name} {kind} {volts:.4f} V"]
     for key, (value, where) in largest.items():
         lines.append(f"* largest {key}: {where} {value:.4f} V")
+    lines += [f"{block}_vmax_v = {value:.4f}" for block, value in sorted(by_block(each).items())]
     lines += [f"vgs_max_v = {largest['vgs'][0]:.4f}", f"vgd_max_v = {largest['vgd'][0]:.4f}",
               f"vds_max_v = {largest['vds'][0]:.4f}", f"vmax_v = {volts:.4f}"]
     print("\n".join(lines), flush=True)

@@ -65,7 +65,7 @@ def two_devices(order):
 
 @pytest.mark.parametrize("order", [True, False])
 def test_worst_is_the_largest_in_either_order(order):
-    (volts, name, kind), largest = stress.worst(waves(), two_devices(order), [(0.0, 10e-9)])
+    (volts, name, kind), largest, _ = stress.worst(waves(), two_devices(order), [(0.0, 10e-9)])
     # follower: gate at 1.8 + 0.5 to a grounded source
     assert (name, kind) == ("follower", "vgs")
     assert volts == pytest.approx(2.3, abs=2e-3)
@@ -81,9 +81,9 @@ def test_only_the_windows_are_judged():
     columns["tail"] = columns["tail"].copy()
     columns["tail"][columns["time"] > 8e-9] = -3.0
     devices = [stress.Device("pair_a", "a", "b", "tail")]
-    (volts, _, _), _ = stress.worst(columns, devices, [(0.0, 5e-9)])
+    (volts, _, _), _, _ = stress.worst(columns, devices, [(0.0, 5e-9)])
     assert volts == pytest.approx(2.0, abs=2e-3)
-    (volts, _, _), _ = stress.worst(columns, devices, [(0.0, 5e-9), (9e-9, 10e-9)])
+    (volts, _, _), _, _ = stress.worst(columns, devices, [(0.0, 5e-9), (9e-9, 10e-9)])
     assert volts == pytest.approx(5.3, abs=2e-3)
 
 
@@ -114,3 +114,9 @@ def test_garbled_or_missing_waves_fail(tmp_path):
         stress.read_nodes(path)
     with pytest.raises(phase.MeasurementError):
         stress.read_nodes(tmp_path / "absent.txt")
+
+
+def test_by_block_takes_each_blocks_largest():
+    each = {"x1.xcore.xmt": 1.9, "x1.xcore.xmp_a": 1.2, "x1.xbuf.xmf_p": 1.4, "x1.xbuf.xms_p": 1.6}
+    assert stress.by_block(each) == {"xcore": 1.9, "xbuf": 1.6}
+    assert stress.by_block(dict(reversed(list(each.items())))) == {"xcore": 1.9, "xbuf": 1.6}
