@@ -112,12 +112,27 @@ def amplitudes(run, start, stop):
     return found
 
 
+TUNE_LEVELS = (("vtune0", "t_lo_end"), ("vtune09", "t_mid_end"), ("vtune18", "t_hi_end"))
+
+
 def tune(run):
-    low, high = run.state(need(run.params, "t_lo_end")), run.state(need(run.params, "t_hi_end"))
-    show(low.describe("vtune0") + high.describe("vtune18"))
-    show([f"f_lo_ghz = {min(low.common, high.common) / 1e9:.5f}",
-          f"f_hi_ghz = {max(low.common, high.common) / 1e9:.5f}",
-          f"locked = {min(low.locked, high.locked)}"])
+    """Locked frequency at both tune ends and the zero-detune steps at each level, from the bench's kick
+    and from its mirror image; a symmetric array must settle in phase from either."""
+    mirror = Run(run.folder, extra=run.extra, waves="waves_mirror.txt")
+    states, lines = {}, []
+    for kick, source in (("", run), ("mirror_", mirror)):
+        for name, stop in TUNE_LEVELS:
+            states[kick + name] = source.state(need(run.params, stop))
+            lines += states[kick + name].describe(kick + name)
+    show(lines)
+    ends = [(states[kick + "vtune0"].common, states[kick + "vtune18"].common) for kick in ("", "mirror_")]
+    low, high = [min(pair) for pair in ends], [max(pair) for pair in ends]
+    locked = min(found.locked for found in states.values())
+    show([f"f_lo_ghz = {max(low) / 1e9:.5f}", f"f_hi_ghz = {min(high) / 1e9:.5f}", f"locked = {locked}"])
+    if not all(found.all_locked for found in states.values()):
+        raise phase.MeasurementError("an output is unlocked at zero detune, so the zero-detune step has no value")
+    steps = [step for found in states.values() for step in found.steps]
+    show([f"zero_step_deg = {abs(phase.worst(steps)):.3f}"])
 
 
 def stair(run, prefix):
@@ -131,13 +146,24 @@ def stair(run, prefix):
     return states
 
 
-def reach(states):
-    """Smallest step of the furthest level that kept all four locked, 0 where none did."""
+def furthest(states):
+    """The locked level with the largest mean step, None where no level kept all four locked."""
     locked = [found for found in states if found.all_locked]
     if not locked:
-        return 0.0
-    furthest = max(locked, key=lambda found: abs(np.mean(found.steps)))
-    return abs(phase.smallest(furthest.steps))
+        return None
+    return max(locked, key=lambda found: abs(np.mean(found.steps)))
+
+
+def reach(states):
+    """Smallest step of the furthest level that kept all four locked, 0 where none did."""
+    found = furthest(states)
+    return 0.0 if found is None else abs(phase.smallest(found.steps))
+
+
+def amplitude_spread(run, found):
+    """Largest minus smallest output amplitude over their mean, in percent, in a state's window."""
+    values = amplitudes(run, found.start, found.stop)
+    return 100 * (max(values) - min(values)) / float(np.mean(values))
 
 
 def steer(run):
@@ -150,6 +176,10 @@ def steer(run):
     show(lines)
     show([f"reach_plus_deg = {reach(plus):.3f}", f"reach_minus_deg = {reach(minus):.3f}",
           f"reach_deg = {min(reach(plus), reach(minus)):.3f}"])
+    spreads = [amplitude_spread(run, found) for found in (furthest(plus), furthest(minus)) if found is not None]
+    if not spreads:
+        raise phase.MeasurementError("no steered level kept all four locked, so no amplitude spread")
+    show([f"amp_spread_pct = {max(spreads):.3f}"])
 
 
 def reads(run, starts=3, vdd=None):

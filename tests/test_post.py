@@ -123,3 +123,34 @@ def test_reads_take_the_supply_from_the_deck_or_from_the_caller():
 def test_reads_flag_a_pin_off_its_detector():
     _, problems = post.reads(_Sequence(wrong_pin=(1, 2)), vdd=1.8)
     assert len(problems) == 1 and "read 5" in problems[0] and "pd34" in problems[0]
+
+
+def write_tune_run(folder, steps_deg, mirror_steps_deg, unlocked=False):
+    """A tune run folder with four outputs at 2.4 GHz, offset by the given steps at every level."""
+    frequency = 2.4e9
+    time = np.arange(0.0, 421e-9, 1.0 / (frequency * 32))
+    (folder / "run.sp").write_text(".param t_lo_end=200n t_mid_end=310n t_hi_end=420n\n")
+    for name, steps in (("waves.txt", steps_deg), ("waves_mirror.txt", mirror_steps_deg)):
+        leads = np.radians(np.concatenate([[0.0], np.cumsum(steps)]))
+        columns = [time]
+        for index, lead in enumerate(leads):
+            rate = frequency * (1.01 if unlocked and index == 3 else 1.0)
+            columns.append(np.sin(2 * math.pi * rate * time + lead))
+        rows = np.column_stack(columns)
+        np.savetxt(folder / name, rows, header="time d1 d2 d3 d4", comments="")
+
+
+def test_tune_prints_the_largest_zero_detune_step_of_both_kicks(tmp_path, capsys):
+    write_tune_run(tmp_path, [0.2, 0.0, -0.2], [-0.7, 0.1, 0.3])
+    post.tune(post.Run(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["zero_step_deg"]) == pytest.approx(0.7, abs=0.01)
+    assert float(figures["mirror_vtune09_step12_deg"]) == pytest.approx(-0.7, abs=0.01)
+    assert figures["locked"] == "4"
+
+
+def test_tune_gives_no_zero_step_when_an_output_is_unlocked(tmp_path, capsys):
+    write_tune_run(tmp_path, [0.0, 0.0, 0.0], [0.0, 0.0, 0.0], unlocked=True)
+    with pytest.raises(phase.MeasurementError):
+        post.tune(post.Run(tmp_path))
+    assert "zero_step_deg" not in capsys.readouterr().out

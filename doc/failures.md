@@ -130,3 +130,33 @@ holds the array's inputs (second harmonic, 10% amplitude step between the pair);
 schematic, signoff sim), much as the array does. The next attempt has to make the port delay independent of
 amplitude and reject the common mode ahead of the limiters. The
 production-test rows stay in signoff/pending.
+
+## Array steered itself at zero outer detune
+At zero outer detune the tune bench at tt read steps of -15.3, -23.7 and -18.8 degrees at vtune 1.8 V, and a
+start from the mirrored kick gave the mirror image, so the in-phase state had lost its stability. The lagging
+cross capacitors caused it. A lagging link turns a phase difference between neighbours into an amplitude
+difference (the element that lags gets the larger swing), and at high tune the varactors turn a larger swing
+into a lower frequency, so the lagging element falls further behind. Once that loop outgrows the pull of the
+resistive link, start-up noise picks one of two steered states. Short runs at tt with vtune held at 1.8 V from
+enable, on the first core (schematic, diagnostic decks outside the repository), read at 200 ns:
+
+| case | steps (deg) | tank amplitudes (V) |
+|---|---|---|
+| as built, 98 fF cross capacitors | -15.4, -23.8, -18.9 | 0.88, 0.91, 1.00, 1.10 |
+| ideal supply and ground | -10.4, -16.4, -13.0 | 0.93 to 1.08 |
+| cross capacitors out, their capacitance put across each tank | 0.00, 0.00, 0.00 | 0.99 each |
+| cross capacitors halved (50 fF) | -1.1, -1.6, -1.1, still settling | 1.10 to 1.11 |
+
+One element alone, with its tail current stepped by 10%, gave df/f per dA/A of -0.002 at vtune 0 V, -0.0007
+at 0.9 V and -0.042 at 1.8 V, which is why the instability showed at the top of the tune range. The cross
+capacitors are now out and every tank carries two 98 fF MIMs in their place. With the current core the steps
+at 30 degrees stay within about 2 degrees of each other without them, so nothing replaces their lag.
+
+## Zero-detune bow from the line floorplan
+With the tune and detune lines modelled as segments of 0.9 nH between the cores' taps, a bypass at every tap
+and the lines fed at the middle of the row, the tune bench at tt read a mirror-symmetric bow of -4.94, 0 and
++4.94 degrees at vtune 0 V (0.11 at 0.9 V, 0.49 at 1.8 V), the same from both kicks. The varactors pump their
+taps at twice the carrier, and the inner cores' taps saw the line's feed there while the end cores' did not,
+so the inner and outer elements ran at slightly different frequencies. Each tap now reaches its line through
+its own res_high_po (1.41 by 1.41 um), so every tap sees its own bypass alone at 2f; a short run at vtune 0 V
+then read -0.01, 0.00 and 0.01 degrees at 200 ns (tt, schematic, diagnostic deck).
