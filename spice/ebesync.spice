@@ -3,7 +3,7 @@
 .include ind_diff.spice
 
 * share of the inner elements' detune varactor on the near line is (1+ksplit)/2
-.param ksplit=-0.1
+.param ksplit=-0.05
 
 * Floorplan assumed for the wire loads: the four elements in a row at a 300 um pitch, the
 * tune and detune lines running along the row on metal 3 (2 um, 0.9 nH and 7 ohm per 300 um

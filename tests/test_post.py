@@ -154,3 +154,15 @@ def test_tune_gives_no_zero_step_when_an_output_is_unlocked(tmp_path, capsys):
     with pytest.raises(phase.MeasurementError):
         post.tune(post.Run(tmp_path))
     assert "zero_step_deg" not in capsys.readouterr().out
+
+
+def test_amplitude_spread_of_a_steered_state(tmp_path):
+    frequency = 2.4e9
+    time = np.arange(0.0, 101e-9, 1.0 / (frequency * 64))
+    columns = [time] + [amplitude * np.sin(2 * math.pi * frequency * time - index * 0.5)
+                        for index, amplitude in enumerate([0.40, 0.44, 0.42, 0.38])]
+    np.savetxt(tmp_path / "waves.txt", np.column_stack(columns), header="time d1 d2 d3 d4", comments="")
+    (tmp_path / "run.sp").write_text(".param t_zero=100n\n")
+    run = post.Run(tmp_path)
+    found = run.state(100e-9)
+    assert post.amplitude_spread(run, found) == pytest.approx(100 * 0.06 / 0.41, rel=0.01)

@@ -1,25 +1,29 @@
 # Changes to the plan
 
-The first cut on transistors moved the design away from the plan in four places. Each is described here as the
+The first cut on transistors moved the design away from the plan in four places, and the coupling network has changed since. Each is described here as the
 plan would describe it; the design review table carries what a review of these changes found.
 
-## Tune and detune lines bypassed on chip
-Each of vtune, vdet1 and vdet4 carries about 20 pF of MIM to the on-chip vss. Without it the lines' only AC
-return was the board through the 1 nH package, and the ground bounce at twice the carrier pumped every varactor
-alike. That acted as a strong common coupling of the doubled phase, which held small phase differences tightly
-and broke lock near a mean step of 25 degrees. The 100 ohm sources now see about 30 pF, so a line settles in
-about 3 ns.
+## Tune and detune lines bypassed at every tap
+Every varactor tap of every core carries its own 5.4 pF of MIM to the on-chip vss and reaches its line through
+its own small res_high_po. Without an on-chip bypass the lines' only AC return was the board through the 1 nH
+package, and the ground bounce at twice the carrier pumped every varactor alike, which held small phase
+differences tightly and broke lock near a mean step of 25 degrees. One lumped bypass per line would not survive
+the floorplan: the line runs between the cores (about 0.9 nH per 300 um) would leave the taps unbypassed at 2f.
+The tap resistors keep the line's feed, which sits between the inner cores, from loading the inner taps more
+than the outer ones, because that bowed the zero-detune state by 5 degrees at vtune 0 V.
 
-## Lagging cross capacitors on the links
-The cores show a leading coupling phase of about 45 degrees (fitted from steered runs at tt), which makes the
-step next to the element whose detune line rises the largest and lowers the lock boundary. A 98 fF MIM from p of
-each element to n of the next, and from n to p, adds a lagging part to each link that cancels it. Each end element
-carries one such capacitor across its own tank, so every element sees the same load, and the fixed tank MIM was
-reduced from 16.2 to 12.5 um square to keep the frequency.
+## No cross capacitors on the links
+The first cut had 98 fF MIMs from p of each element to n of the next, to cancel a leading coupling phase fitted
+from steered runs. They made the in-phase state unstable at zero detune at the top of the tune range (see the
+design failures), and with the current core the steps at 30 degrees agree within about 2 degrees without them.
+Each tank carries two 98 fF MIMs instead, so the frequency plan is unchanged.
 
 ## Split detune share
-With the coupling phase cancelled, the inner elements want almost no share of the outer detune. The share is
-ksplit = -0.1 (the inner elements carry 45% of their detune varactor on the near line and 55% on the far one).
+The inner elements carry a share (1 + ksplit)/2 of their detune varactor on the near line. With the links
+purely resistive, York's chain gives the middle step 1 + ksplit times the end steps, and ksplit = -0.05 puts the
+middle step between the end steps at 30 degrees at tt and slow. What is left is a difference between the two end
+steps, which changes sign from tt to slow (see the design failures), so no fixed lag or lead on the links can
+remove it at both corners.
 
 ## Detector: full-swing ports and a two-half mixer
 Both ports now give full-swing limiter outputs. The mixer divides each of its four inputs with its own resistive

@@ -149,8 +149,10 @@ enable, on the first core (schematic, diagnostic decks outside the repository), 
 
 One element alone, with its tail current stepped by 10%, gave df/f per dA/A of -0.002 at vtune 0 V, -0.0007
 at 0.9 V and -0.042 at 1.8 V, which is why the instability showed at the top of the tune range. The cross
-capacitors are now out and every tank carries two 98 fF MIMs in their place. With the current core the steps
-at 30 degrees stay within about 2 degrees of each other without them, so nothing replaces their lag.
+capacitors are now out and every tank carries two 98 fF MIMs in their place. With resistive links the loop has
+nothing to start from, so the in-phase state holds whatever the varactors do, and the tune bench then read
+0.010, 0.007 and 0.011 degrees at worst at tt, slow and fast (vtune 0, 0.9 and 1.8 V, both kicks, signoff sim,
+schematic, with the current core and the floorplan loads).
 
 ## Zero-detune bow from the line floorplan
 With the tune and detune lines modelled as segments of 0.9 nH between the cores' taps, a bypass at every tap
