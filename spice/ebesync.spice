@@ -49,11 +49,9 @@ Cwe1n end1n vss 7.5f
 Cwe4p end4p vss 7.5f
 Cwe4n end4n vss 7.5f
 
-* Tank trim: two 98 fF MIMs across every tank. The first cut had lagging cross capacitors
-* (p of one tank to n of the next) here, and they made the in-phase state unstable at zero
-* detune: a lagging link turns a phase difference into an amplitude difference, and where the
-* varactors convert amplitude into frequency (high tune) that loop outgrows the resistive
-* coupling. The trim keeps the capacitance that they added to every tank.
+* Tank trim, two 98 fF MIMs on every tank. The links carry no lagging cross capacitors: a
+* lagging link turns a phase difference into an amplitude difference, and at high tune the
+* varactors turn that into frequency, which makes the in-phase state unstable at zero detune.
 xtrim1a t1p t1n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xtrim1b t1p t1n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xtrim2a t2p t2n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1

@@ -162,3 +162,19 @@ taps at twice the carrier, and the inner cores' taps saw the line's feed there w
 so the inner and outer elements ran at slightly different frequencies. Each tap now reaches its line through
 its own res_high_po (1.41 by 1.41 um), so every tap sees its own bypass alone at 2f; a short run at vtune 0 V
 then read -0.01, 0.00 and 0.01 degrees at 200 ns (tt, schematic, diagnostic deck).
+
+## End steps apart at 30 degrees (open)
+With purely resistive links and ksplit = -0.05, steady runs at vtune 0.9 V with no mismatch (200 ns, schematic,
+diagnostic decks) read these steps:
+
+| corner | outer detune | steps (deg) | spread (deg) |
+|---|---|---|---|
+| tt | 0.08 V | -29.58, -30.36, -31.66 | 2.08 |
+| slow | 0.062 V | -30.83, -30.23, -29.18 | 1.65 |
+| fast | 0.09 V | -27.63, -27.85, -28.55 | 0.92 |
+
+The middle step is centred, but the end steps differ, and with opposite sign at tt and slow, so tt sits just
+over the 2 degree aim. Before the tap resistors went in, the tt run at ksplit = -0.1 read -30.43, -29.59 and
+-31.28, so the taps' load at twice the carrier moves this difference by about a degree. A small lead on the links
+(a MIM across each link) would move tt and fast toward zero and slow away from it. Its amplitude path runs the
+other way from the cross capacitors', so it should strengthen the in-phase state, but it is not tried yet.
