@@ -178,3 +178,12 @@ over the 2 degree aim. Before the tap resistors went in, the tt run at ksplit = 
 -31.28, so the taps' load at twice the carrier moves this difference by about a degree. A small lead on the links
 (a MIM across each link) would move tt and fast toward zero and slow away from it. Its amplitude path runs the
 other way from the cross capacitors', so it should strengthen the in-phase state, but it is not tried yet.
+
+## Locking range below 2% at fast and at the crossing (open)
+Quick stairs of the whole array (diagnostic decks around the lock-range bench's own functions, schematic, vtune
+0.9 V, 90 ns levels from 200 ns) held all four locked at 1.27% of free-running detune and lost lock at 1.9% at
+fast (the outer pairs at 2.640 and 2.620 GHz, the middle link broken) and at the crossing (ss, res and cap high,
+1.62 V, 85 C). The steps at 1.27% were 29 to 31 degrees at fast and 43 to 48 at the crossing. These stairs step
+from 1.27 to 1.9% at once, where the bench climbs in smaller steps, so the lock-range bench itself must confirm
+the figure; it was not run on this netlist. The earlier lock-range figures (2.05% at fast) were taken with the
+cross capacitors and the first core.
