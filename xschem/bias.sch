@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {3/4 of a tail finger: 40x mirror, 2 mA tails} 60 -250 0 0 0.3 0.3 {}
 T {tail rail filter, about 3 kohm and 51 pF: 150 ns, so an enable step is gone in the 400 ns start-up window} 320 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=RF
-W=1
-L=9
+W=1.41
+L=13.135
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -127,6 +127,25 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=nb2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {one finger of a sink} 660 60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSB
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l60 sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l61 sig_type=std_logic lab=enx}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {holds the sinks off while en is low} 1060 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l32 sig_type=std_logic lab=nb2}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l33 sig_type=std_logic lab=vss}
@@ -203,3 +222,58 @@ C {devices/lab_pin.sym} 620 330 0 1 {name=l46 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l47 sig_type=std_logic lab=enx}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l49 sig_type=std_logic lab=vdd}
+T {bias-absent clamp} -80 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDET
+L=1.3
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l70 sig_type=std_logic lab=boff}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l71 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPU
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l76 sig_type=std_logic lab=boff}
+C {devices/lab_pin.sym} 220 600 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MCL
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l78 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l79 sig_type=std_logic lab=boff}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l81 sig_type=std_logic lab=vss}
