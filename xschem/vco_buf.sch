@@ -4,17 +4,39 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -720 0 0 {name=p3 lab=tp}
-C {devices/ipin.sym} -400 -680 0 0 {name=p4 lab=tn}
-C {devices/opin.sym} -400 -640 0 0 {name=p5 lab=outp}
-C {devices/opin.sym} -400 -600 0 0 {name=p6 lab=outn}
-C {devices/ipin.sym} -400 -560 0 0 {name=p7 lab=nb2}
-T {followers} -80 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MF_P
+T {followers 30/0.15, nf=6: minimum length,
+wide enough to drive 100 fF and two detector ports} -300 -190 0 0 0.2 0.2 {}
+T {sinks 45/0.5, nf=30: 1.5 mA, 30x the rail's diode;
+off while en is low, with nb2 held at vss} -300 240 0 0 0.2 0.2 {}
+N -180 -30 -180 -80 {lab=vdd}
+N 180 -30 180 -80 {lab=vdd}
+N -180 -80 0 -80 {lab=vdd}
+N 0 -80 180 -80 {lab=vdd}
+N -300 0 -220 0 {lab=tp}
+N 300 0 220 0 {lab=tn}
+N -180 30 -180 60 {lab=outp}
+N -180 60 -180 90 {lab=outp}
+N -180 60 -100 60 {lab=outp}
+N 180 30 180 60 {lab=outn}
+N 180 60 180 90 {lab=outn}
+N 180 60 100 60 {lab=outn}
+N -140 120 0 120 {lab=nb2}
+N 0 120 140 120 {lab=nb2}
+N -180 150 -180 190 {lab=vss}
+N 180 150 180 190 {lab=vss}
+N -180 190 0 190 {lab=vss}
+N 0 190 180 190 {lab=vss}
+C {devices/iopin.sym} 0 -80 3 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 190 1 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -300 0 0 0 {name=p3 lab=tp}
+C {devices/ipin.sym} 300 0 0 1 {name=p4 lab=tn}
+C {devices/opin.sym} -100 60 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} 100 60 0 1 {name=p6 lab=outn}
+C {devices/ipin.sym} 0 120 1 0 {name=p7 lab=nb2}
+C {sky130_fd_pr/nfet3_01v8.sym} -200 0 0 0 {name=MF_P
 L=0.15
 W=30
+body=vss
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,13 +48,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=tp}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MF_N
+C {sky130_fd_pr/nfet3_01v8.sym} 200 0 0 1 {name=MF_N
 L=0.15
 W=30
+body=vss
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,14 +63,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=tn}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l7 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {sinks} -80 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS_P
+C {sky130_fd_pr/nfet3_01v8.sym} -160 120 0 1 {name=MS_P
 L=0.5
 W=45
+body=vss
 nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,13 +78,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=nb2}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MS_N
+C {sky130_fd_pr/nfet3_01v8.sym} 160 120 0 0 {name=MS_N
 L=0.5
 W=45
+body=vss
 nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,7 +93,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l13 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l14 sig_type=std_logic lab=nb2}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
