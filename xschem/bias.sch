@@ -4,17 +4,117 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -720 0 0 {name=p3 lab=ibias}
-C {devices/ipin.sym} -400 -680 0 0 {name=p4 lab=en}
-C {devices/opin.sym} -400 -640 0 0 {name=p5 lab=nb}
-C {devices/opin.sym} -400 -600 0 0 {name=p6 lab=nb2}
-C {devices/opin.sym} -400 -560 0 0 {name=p7 lab=enb}
-T {master, always on} -80 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MM
+T {master diode, 50 uA: 4/1.3 is 1/40 of a tail} -470 -200 0 0 0.2 0.2 {}
+T {tail rail filter: 3.3 kohm onto 4 x 80x80 MIM (51 pF), 170 ns,
+so an enable step settles inside the start-up window;
+1.41 um is a width the generator draws} -300 20 0 0 0.2 0.2 {}
+T {bias-absent clamp: once the master carries less than about
+four times MPU's current, MCL pulls the master and, through
+the filter, the tail rail to vss. MCL sinks less than 50 uA,
+so a returning ibias still lifts the master and releases it.} -600 390 0 0 0.2 0.2 {}
+T {sink rail: 50 uA into a 1.5/0.5 diode,
+30x into each 45/0.5 sink} 300 -220 0 0 0.2 0.2 {}
+T {holds the sinks off while en is low} 700 120 0 0 0.2 0.2 {}
+T {en buffered to enb, which turns the
+tails' parking PMOS off} 300 480 0 0 0.2 0.2 {}
+N -600 -100 -520 -100 {lab=ibias}
+N -520 -100 -440 -100 {lab=ibias}
+N -440 -100 -400 -100 {lab=ibias}
+N -400 -100 -300 -100 {lab=ibias}
+N -520 -100 -520 -70 {lab=ibias}
+N -520 -10 -520 20 {lab=vss}
+N -440 -100 -440 -40 {lab=ibias}
+N -400 -100 -400 -70 {lab=ibias}
+N -400 -10 -400 20 {lab=vss}
+N -240 -100 -160 -100 {lab=nb}
+N -160 -100 -80 -100 {lab=nb}
+N -80 -100 0 -100 {lab=nb}
+N 0 -100 80 -100 {lab=nb}
+N 80 -100 160 -100 {lab=nb}
+N -160 -40 -160 -20 {lab=vss}
+N -80 -40 -80 -20 {lab=vss}
+N 0 -40 0 -20 {lab=vss}
+N 80 -40 80 -20 {lab=vss}
+N -160 -20 -80 -20 {lab=vss}
+N -80 -20 0 -20 {lab=vss}
+N 0 -20 80 -20 {lab=vss}
+N -400 170 -400 140 {lab=vdd}
+N -440 200 -480 200 {lab=vss}
+N -400 230 -400 250 {lab=boff}
+N -400 250 -400 270 {lab=boff}
+N -400 250 -560 250 {lab=boff}
+N -560 250 -560 -40 {lab=boff}
+N -440 300 -480 300 {lab=ibias}
+N -400 330 -400 360 {lab=vss}
+N 300 60 260 60 {lab=ibias}
+N 340 90 340 120 {lab=vss}
+N 340 30 340 -20 {lab=pd}
+N 340 -20 340 -40 {lab=pd}
+N 340 -20 420 -20 {lab=pd}
+N 420 -20 420 -70 {lab=pd}
+N 380 -70 420 -70 {lab=pd}
+N 420 -70 460 -70 {lab=pd}
+N 340 -100 340 -130 {lab=vdd}
+N 500 -100 500 -130 {lab=vdd}
+N 340 -130 500 -130 {lab=vdd}
+N 500 -40 500 20 {lab=nb2}
+N 500 20 500 50 {lab=nb2}
+N 500 20 540 20 {lab=nb2}
+N 540 20 540 80 {lab=nb2}
+N 540 20 620 20 {lab=nb2}
+N 620 20 780 20 {lab=nb2}
+N 780 20 860 20 {lab=nb2}
+N 500 110 500 140 {lab=vss}
+N 620 80 620 110 {lab=vss}
+N 740 50 700 50 {lab=enx}
+N 780 80 780 110 {lab=vss}
+N 260 350 320 350 {lab=en}
+N 320 300 320 350 {lab=en}
+N 320 350 320 400 {lab=en}
+N 360 330 360 350 {lab=enx}
+N 360 350 360 370 {lab=enx}
+N 360 350 440 350 {lab=enx}
+N 440 350 460 350 {lab=enx}
+N 460 300 460 350 {lab=enx}
+N 460 350 460 400 {lab=enx}
+N 500 330 500 350 {lab=enb}
+N 500 350 500 370 {lab=enb}
+N 500 350 580 350 {lab=enb}
+N 360 270 360 250 {lab=vdd}
+N 500 270 500 250 {lab=vdd}
+N 360 250 500 250 {lab=vdd}
+N 360 430 360 450 {lab=vss}
+N 500 430 500 450 {lab=vss}
+N 360 450 500 450 {lab=vss}
+C {devices/iopin.sym} 340 -130 3 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 80 -20 1 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -600 -100 0 1 {name=p3 lab=ibias}
+C {devices/ipin.sym} 260 350 0 0 {name=p4 lab=en}
+C {devices/opin.sym} 160 -100 0 0 {name=p5 lab=nb}
+C {devices/opin.sym} 860 20 0 0 {name=p6 lab=nb2}
+C {devices/opin.sym} 580 350 0 0 {name=p7 lab=enb}
+C {devices/lab_pin.sym} -520 20 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -400 20 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -270 -80 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -400 140 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -480 200 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 300 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -400 360 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 60 0 0 {name=l8 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 340 120 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 140 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 110 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 50 0 0 {name=l12 sig_type=std_logic lab=enx}
+C {devices/lab_pin.sym} 780 110 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 440 350 0 0 {name=l14 sig_type=std_logic lab=enx}
+C {devices/lab_pin.sym} 360 250 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 360 450 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 340 -20 0 0 {name=l17 sig_type=std_logic lab=pd}
+C {devices/lab_wire.sym} -400 250 0 1 {name=l18 sig_type=std_logic lab=boff}
+C {sky130_fd_pr/nfet3_01v8.sym} -420 -40 0 0 {name=MM
 L=1.3
 W=4
+body=vss
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,37 +126,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {3/4 of a tail finger: 40x mirror, 2 mA tails} 60 -250 0 0 0.3 0.3 {}
-T {tail rail filter, about 3 kohm and 51 pF: 150 ns, so an enable step is gone in the 400 ns start-up window} 320 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=RF
+C {sky130_fd_pr/res_high_po.sym} -270 -100 3 0 {name=RF
 W=1.41
 L=13.135
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 -330 0 1 {name=l5 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 400 -270 0 1 {name=l6 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CF0 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -330 0 1 {name=l8 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CF1 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -330 0 1 {name=l10 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 800 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CF2 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -330 0 1 {name=l12 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1000 -270 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CF3 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -330 0 1 {name=l14 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1200 -270 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {sink rail} -80 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -70 0 0 {name=CF0 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -70 0 0 {name=CF1 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -70 0 0 {name=CF2 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -70 0 0 {name=CF3 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 60 0 0 {name=MR
 L=1.3
 W=4
+body=vss
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,13 +151,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l16 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPD
+C {sky130_fd_pr/pfet3_01v8.sym} 360 -70 0 1 {name=MPD
 L=1
 W=40
+body=vdd
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,13 +166,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 30 0 1 {name=l20 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l21 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPM
+C {sky130_fd_pr/pfet3_01v8.sym} 480 -70 0 0 {name=MPM
 L=1
 W=40
+body=vdd
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,13 +181,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l24 sig_type=std_logic lab=nb2}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l25 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MSD
+C {sky130_fd_pr/nfet3_01v8.sym} 520 80 0 1 {name=MSD
 L=0.5
 W=1.5
+body=vss
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,37 +196,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l28 sig_type=std_logic lab=nb2}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=nb2}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {one finger of a sink} 660 60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSB
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l60 sig_type=std_logic lab=nb2}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l61 sig_type=std_logic lab=enx}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {holds the sinks off while en is low} 1060 60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l32 sig_type=std_logic lab=nb2}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {enable buffer} -80 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MEN1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 50 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 400 0 0 {name=MEN1
 L=0.15
 W=1
+body=vss
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -164,13 +212,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 270 0 1 {name=l34 sig_type=std_logic lab=enx}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l35 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MEP1
+C {sky130_fd_pr/pfet3_01v8.sym} 340 300 0 0 {name=MEP1
 L=0.15
 W=2
+body=vdd
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,13 +227,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 330 0 1 {name=l38 sig_type=std_logic lab=enx}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l39 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MEN2
+C {sky130_fd_pr/nfet3_01v8.sym} 480 400 0 0 {name=MEN2
 L=0.15
 W=4
+body=vss
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,13 +242,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 270 0 1 {name=l42 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l43 sig_type=std_logic lab=enx}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MEP2
+C {sky130_fd_pr/pfet3_01v8.sym} 480 300 0 0 {name=MEP2
 L=0.15
 W=8
+body=vdd
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,14 +257,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 330 0 1 {name=l46 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l47 sig_type=std_logic lab=enx}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l49 sig_type=std_logic lab=vdd}
-T {bias-absent clamp} -80 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDET
-L=1.3
-W=1
+C {sky130_fd_pr/nfet3_01v8.sym} 760 50 0 0 {name=MSB
+L=0.15
+W=2
+body=vss
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,13 +272,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 1 {name=l70 sig_type=std_logic lab=boff}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l71 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPU
+C {sky130_fd_pr/nfet3_01v8.sym} -420 300 0 0 {name=MDET
+L=1.3
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} -420 200 0 0 {name=MPU
 L=4
 W=0.42
+body=vdd
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -255,13 +302,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 570 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l76 sig_type=std_logic lab=boff}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MCL
+C {sky130_fd_pr/nfet3_01v8.sym} -540 -40 0 0 {name=MCL
 L=4
 W=0.42
+body=vss
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -273,7 +317,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 570 0 1 {name=l78 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l79 sig_type=std_logic lab=boff}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l81 sig_type=std_logic lab=vss}
