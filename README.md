@@ -32,7 +32,7 @@ SystemVerilog test sequencer.
 | en | in | 0 or vdd | high enables the four tails |
 | ibias | in | 50 uA | into the bias master |
 | vtune | in | 0 to 1.8 V | common tune |
-| vdet1, vdet4 | in | 0 to vdd | zero detune at vdetc = vdd - 0.76 V |
+| vdet1, vdet4 | in | 0 to vdd | zero detune at vdetc = vdd - 1.18 V |
 | out1p to out4n | out | about 0.4 V peak a side | 100 fF load each |
 | tp | out | 0 to vdd | test pin, 5 pF // 1 Mohm tester channel |
 | clk, rst_n, start | in | 0 or vdd | tester, 50 MHz clock |

@@ -130,3 +130,38 @@ holds the array's inputs (second harmonic, 10% amplitude step between the pair);
 schematic, signoff sim), much as the array does. The next attempt has to make the port delay independent of
 amplitude and reject the common mode ahead of the limiters. The
 production-test rows stay in signoff/pending.
+
+## Array leaves the in-phase state at the top of the tune range (open)
+With the varactors coupled to the tank through MIM, the tune bench reads the array unlocked at vtune 1.8 V at
+tt and slow, while the frequency holds (2.635 GHz at tt). At tt the three steps grow from -0.2 degrees at
+200 ns to -5.9, -8.9 and -6.7 degrees at 320 ns, all four outputs staying on one frequency. At vtune 0 V, and at
+fast at both ends, the steps stay within 0.3 degrees. This is review finding Z1 with the new core: the in-phase
+state is unstable at the top of the band, and the array now leaves it slowly enough that it is still moving when
+the bench ends, where the first circuit had already settled into a steered state. The cause lies in the
+coupling network's phase against frequency, which is being tuned on this core (tune at tt, slow and fast,
+schematic, signoff sim, commit befd691).
+
+## Tail rail held up long after ibias is removed
+The first standby run left the tail rail at 0.197 V 5.6 us after ibias was removed (tt). The rail's 51 pF drains
+only through the master diode, whose current falls as the rail does, so in subthreshold the rail decays with
+the logarithm of time and the tails keep drawing for milliseconds. The tester source's 1 Mohm shunt to the
+supply, left on the pin, would also feed the master about 1 uA, which the mirrors multiply by 160. A
+bias-absent clamp was added to the bias cell: a mirror of the master pulls against a weak PMOS, and once the
+master carries less than about four times that PMOS's current, a 0.42/4 um NMOS pulls the master node and,
+through the filter, the rail to vss. The clamp sinks less than 50 uA, so ibias lifts the master again when it
+returns. The standby bench opens the tester's channel with a relay once the source is off. The rail then falls
+to 12 mV at tt and 23 mV at slow 11.6 us after removal and comes back to 0.95 V when ibias returns (standby,
+schematic, signoff sim, commit 8717149).
+
+## Standby and off currents held up by the detector ports (open)
+With en low the followers' sinks are now off (nb2 at 28 mV) and the tails park 8.48 mA at tt, but the whole
+array still draws 21.51 mA at tt and 13.52 mA at slow, and 9.92 mA at tt and 4.11 mA at slow with ibias removed
+(standby, schematic, signoff sim, commit 8717149). The rest is the detector ports' self-biased limiters, which
+stay on until their test-mode switch is added, so the standby and off rows stay in signoff/pending until then.
+
+## Detector port limiter above the rating at fast (open)
+The stress bench reads 2.034 V of |Vgd| at fast in the B port's limiter latch (xportb.xmnx3p), whose nodes
+overshoot the rails by about 55 mV at the edges, against 1.98 V. The same device is the worst at tt (1.894 V)
+and slow (1.700 V). In the core the largest figure is 1.977 V at fast, the parking PMOS's gate with en low
+(the on-chip supply), and in the followers 1.718 V (stress at tt, slow and fast, schematic, signoff sim, commits
+5bb6f66 and fde6b85).
