@@ -33,8 +33,8 @@ Rdet vdetx vdet 100
 Cdet vdet 0 10p
 
 * the element
-xbias vdd 0 ibias en nb nb2 enb bias
-xcore vdd 0 tp tn vtune vdet vdet nb enb lp ln rp rn vco_core
+xbias vdd 0 ibias en nb nb2 enb vg bias
+xcore vdd 0 tp tn vtune vdet vdet nb enb lp ln rp rn vg vco_core
 xind tp tn vdd ind_diff
 xbuf vdd 0 tp tn outp outn nb2 vco_buf
 

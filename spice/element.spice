@@ -1,6 +1,6 @@
 * one array element: core, tank inductor, followers, one A and one B detector port
-.subckt element vdd vss vtune vda vdb nb nb2 en lp ln rp rn outp outn lop lon sigp sign tp tn
-xcore vdd vss tp tn vtune vda vdb nb en lp ln rp rn vco_core
+.subckt element vdd vss vtune vda vdb nb nb2 en vg lp ln rp rn outp outn lop lon sigp sign tp tn
+xcore vdd vss tp tn vtune vda vdb nb en lp ln rp rn vg vco_core
 xind tp tn vdd ind_diff
 xbuf vdd vss tp tn outp outn nb2 vco_buf
 xporta vdd vss outp outn lop lon pd_port_a

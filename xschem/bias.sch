@@ -17,6 +17,9 @@ T {sink rail: 50 uA into a 1.5/0.5 diode,
 T {holds the sinks off while en is low} 700 120 0 0 0.2 0.2 {}
 T {en buffered to enb, which turns the
 tails' parking PMOS off} 300 480 0 0 0.2 0.2 {}
+T {varactor gate bias vg, shared by the four cores: about 6 uA
+into 110 kohm sets it about 0.6 V below vdd, bypassed to vdd;
+nothing flows once ibias is removed} -300 280 0 0 0.2 0.2 {}
 N -600 -100 -520 -100 {lab=ibias}
 N -520 -100 -440 -100 {lab=ibias}
 N -440 -100 -400 -100 {lab=ibias}
@@ -86,6 +89,15 @@ N 360 250 500 250 {lab=vdd}
 N 360 430 360 450 {lab=vss}
 N 500 430 500 450 {lab=vss}
 N 360 450 500 450 {lab=vss}
+N -80 100 -80 80 {lab=vdd}
+N 0 120 0 100 {lab=vdd}
+N 0 100 -80 100 {lab=vdd}
+N -80 160 -80 180 {lab=vg}
+N -80 180 -80 200 {lab=vg}
+N -80 180 0 180 {lab=vg}
+N 0 180 40 180 {lab=vg}
+N -120 230 -160 230 {lab=nb}
+N -80 260 -80 280 {lab=vss}
 C {devices/iopin.sym} 340 -130 3 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 80 -20 1 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -100 0 1 {name=p3 lab=ibias}
@@ -93,6 +105,7 @@ C {devices/ipin.sym} 260 350 0 0 {name=p4 lab=en}
 C {devices/opin.sym} 160 -100 0 0 {name=p5 lab=nb}
 C {devices/opin.sym} 860 20 0 0 {name=p6 lab=nb2}
 C {devices/opin.sym} 580 350 0 0 {name=p7 lab=enb}
+C {devices/opin.sym} 40 180 0 0 {name=p8 lab=vg}
 C {devices/lab_pin.sym} -520 20 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -400 20 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -270 -80 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -305,6 +318,32 @@ spiceprefix=X
 C {sky130_fd_pr/nfet3_01v8.sym} -540 -40 0 0 {name=MCL
 L=4
 W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 80 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -100 130 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -160 230 0 0 {name=l21 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} -80 280 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -80 130 0 0 {name=RB
+W=0.35
+L=110
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CVG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} -100 230 0 0 {name=MVG
+L=1.3
+W=0.5
 body=vss
 nf=1
 mult=1

@@ -23,8 +23,8 @@ T {split detune, 166/0.5 in all,
 share (1 + ksplit)/2 on vda} -820 60 0 0 0.2 0.2 {}
 T {0.5 Mohm: its noise stays well
 under the tank's at 1 MHz} -820 140 0 0 0.2 0.2 {}
-T {gate bias: about 6 uA from the nb rail sets vg about 0.6 V
-below vdd, and nothing flows once ibias is removed} 400 380 0 0 0.2 0.2 {}
+T {vg, about 0.6 V below vdd, comes from the bias cell and is shared
+by the four cores: an offset between cores would act as detune} 200 330 0 0 0.2 0.2 {}
 N -200 -560 -200 -480 {lab=tp}
 N -200 -480 -200 -420 {lab=tp}
 N -200 -420 -200 -380 {lab=tp}
@@ -99,11 +99,6 @@ N -500 130 -500 300 {lab=vg}
 N 500 130 500 300 {lab=vg}
 N -500 300 360 300 {lab=vg}
 N 360 300 500 300 {lab=vg}
-N 360 270 360 300 {lab=vg}
-N 360 210 360 180 {lab=vdd}
-N 360 300 360 330 {lab=vg}
-N 320 360 280 360 {lab=nb}
-N 360 390 360 420 {lab=vss}
 N -200 30 -200 70 {lab=tail}
 N 200 30 200 70 {lab=tail}
 N -200 70 0 70 {lab=tail}
@@ -120,7 +115,7 @@ N 0 240 120 240 {lab=vss}
 N 120 100 260 100 {lab=tail}
 N 260 160 260 180 {lab=vdd}
 N 300 130 340 130 {lab=en}
-C {devices/iopin.sym} 360 180 3 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 260 180 1 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -60 240 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 -560 3 0 {name=p3 lab=tp}
 C {devices/iopin.sym} 200 -560 3 0 {name=p4 lab=tn}
@@ -133,16 +128,13 @@ C {devices/iopin.sym} -360 -480 0 1 {name=p10 lab=lp}
 C {devices/iopin.sym} 360 -480 0 0 {name=p11 lab=ln}
 C {devices/iopin.sym} -360 -420 0 1 {name=p12 lab=rp}
 C {devices/iopin.sym} 360 -420 0 0 {name=p13 lab=rn}
+C {devices/ipin.sym} 360 300 3 0 {name=p14 lab=vg}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l1 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 620 -80 0 1 {name=l2 sig_type=std_logic lab=vda}
 C {devices/lab_pin.sym} 620 20 0 1 {name=l3 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 260 180 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 360 0 0 {name=l5 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 360 420 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 0 70 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_wire.sym} -500 -300 0 0 {name=l8 sig_type=std_logic lab=gp}
 C {devices/lab_wire.sym} 500 -300 0 1 {name=l9 sig_type=std_logic lab=gn}
-C {devices/lab_wire.sym} 360 300 0 0 {name=l10 sig_type=std_logic lab=vg}
 C {sky130_fd_pr/nfet3_01v8.sym} -180 0 0 1 {name=MP_A
 L=0.15
 W=100
@@ -339,25 +331,3 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 240 0 0 {name=RB
-W=0.35
-L=110
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 340 240 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 340 360 0 0 {name=MB
-L=1.3
-W=0.5
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
