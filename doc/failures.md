@@ -165,3 +165,12 @@ overshoot the rails by about 55 mV at the edges, against 1.98 V. The same device
 and slow (1.700 V). In the core the largest figure is 1.977 V at fast, the parking PMOS's gate with en low
 (the on-chip supply), and in the followers 1.718 V (stress at tt, slow and fast, schematic, signoff sim, commits
 5bb6f66 and fde6b85).
+
+## Varactor gate bias made in each core
+The first MIM-coupled core made its varactor gate bias in each core, from a 0.5/1.3 um device on the tail rail
+into 110 kohm. vco_tune at tt then gave df/f per dI/I of +0.040 against -0.030 before, because a change of that
+device's current moves the gate bias: the difference is about 110 ppm of frequency for each millivolt of gate
+bias, since the gate bias sits under the detune varactors exactly as a detune line does. A per-core device that
+small mismatches by several percent, which is tens of millivolts and thousands of ppm between elements against
+the plan's 100 ppm. The generator now sits in the bias cell and its vg is shared by the four cores (vco_tune
+at tt, schematic, signoff sim, commit 8717149).
