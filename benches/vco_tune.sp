@@ -33,7 +33,13 @@ Rdet vdetx vdet 100
 Cdet vdet 0 10p
 
 * the element
-xbias vdd 0 ibias en nb nb2 enb vg bias
+xbias vdd 0 ibias en nb nb2 enb vgx bias
+
+* The varactor gate bias comes from a second bias cell on a fixed 50 uA, so that the pushing run
+* moves the tail current alone and not the shared gate bias as well.
+Ivg vdd ibvg 50u
+Rvg vdd ibvg 1meg
+xbiasvg vdd 0 ibvg en nbvg nb2vg enbvg vg bias
 xcore vdd 0 tp tn vtune vdet vdet nb enb lp ln rp rn vg vco_core
 xind tp tn vdd ind_diff
 xbuf vdd 0 tp tn outp outn nb2 vco_buf
