@@ -174,3 +174,15 @@ bias, since the gate bias sits under the detune varactors exactly as a detune li
 small mismatches by several percent, which is tens of millivolts and thousands of ppm between elements against
 the plan's 100 ppm. The generator now sits in the bias cell and its vg is shared by the four cores (vco_tune
 at tt, schematic, signoff sim, commit 8717149).
+
+## Steering reach just short at tt, steps graded (open)
+With the MIM-coupled core, steer reaches 39.06 degrees at tt (row: 40) and 41.25 at fast. Two things show in
+the runs. At tt the array is already steered at zero outer detune (-15.3, -30.7 and -31.0 degrees), the Z1
+state above, because the common tune of 0.9 V that the array benches use now sits near the top of the band
+(2.643 GHz, against 2.287 to 2.635 GHz over 0 to 1.8 V): with the gates at about vdd - 0.6 V the main
+varactor finishes its swing by about 0.9 V at tt. At fast the zero state is in phase (0.1 to 0.2 degrees), but
+the steps grow along the chain (-41.2, -57.3 and -77.3 degrees at the last level), so the smallest step sets
+the reach. The grading and the zero-detune state belong to the coupling network and ksplit, which are tuned on
+this core; a gate bias nearer vdd - 0.5 V, or a gate node of its own for the main varactor, would move the band
+centre back toward 0.9 V within the ratings (steer at tt, commit f3fc64d, and at fast, commit 438c9f7,
+schematic, signoff sim).
