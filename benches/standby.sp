@@ -2,8 +2,10 @@
 .include spice/ebesync.spice
 
 .param vdetc='vdd-1.18'
-.param t_off=400n t_on=12u
-.csparam t_standby=300n t_window=100n t_off_end=12u t_stop=16u
+.param t_off=400n t_on=40u
+* The off window ends 50 ns before t_on, because the relay closes 20 ns before it and dumps the
+* tester channel's charge into the pin.
+.csparam t_standby=300n t_window=100n t_off_end=39.95u t_stop=44u
 
 * supply and ground through the package
 Vsupply vbat 0 {vdd}
@@ -58,7 +60,7 @@ xdut vdd vssi ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out
 .save i(vsupply) v(xdut.nb)
 .save @m.xdut.x1.xcore.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.x2.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.x3.xcore.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.x4.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
-.tran 1n 16u 0 5n
+.tran 1n 44u 0 5n
 
 .control
 set num_threads=1
