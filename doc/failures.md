@@ -158,6 +158,9 @@ With en low the followers' sinks are now off (nb2 at 28 mV) and the tails park 8
 array still draws 21.51 mA at tt and 13.52 mA at slow, and 9.92 mA at tt and 4.11 mA at slow with ibias removed
 (standby, schematic, signoff sim, commit 8717149). The rest is the detector ports' self-biased limiters, which
 stay on until their test-mode switch is added, so the standby and off rows stay in signoff/pending until then.
+With the ports and mixers taken out of a copy of the netlists (a diagnostic run outside the repository, tt),
+the same bench gives 8.647 mA in standby against 8.487 mA of parked tails, a margin of 0.84 mA, and 0.047 uA
+with ibias removed.
 
 ## Detector port limiter above the rating at fast (open)
 The stress bench reads 2.034 V of |Vgd| at fast in the B port's limiter latch (xportb.xmnx3p), whose nodes
@@ -186,3 +189,10 @@ the reach. The grading and the zero-detune state belong to the coupling network 
 this core; a gate bias nearer vdd - 0.5 V, or a gate node of its own for the main varactor, would move the band
 centre back toward 0.9 V within the ratings (steer at tt, commit f3fc64d, and at fast, commit 438c9f7,
 schematic, signoff sim).
+
+## Off current read through the tester relay
+The first off figures were taken over the last 100 ns before ibias returns, and the tester relay closes 20 ns
+before that and dumps its channel's charge into the pin. With the detector ports taken out that read 23 uA at
+tt, against 2.5 nA from an operating point with no bias. The off window now ends 50 ns before ibias returns,
+and the off phase lasts 39.6 us, which gives 0.047 uA (standby on a copy without the ports, tt, schematic,
+commit 60c0467).
