@@ -160,7 +160,8 @@ array still draws 21.51 mA at tt and 13.52 mA at slow, and 9.92 mA at tt and 4.1
 stay on until their test-mode switch is added, so the standby and off rows stay in signoff/pending until then.
 With the ports and mixers taken out of a copy of the netlists (a diagnostic run outside the repository, tt),
 the same bench gives 8.647 mA in standby against 8.487 mA of parked tails, a margin of 0.84 mA, and 0.047 uA
-with ibias removed.
+with ibias removed; 0.847 mA and 0.037 uA at slow, 0.834 mA and 0.59 uA at fast. With the ports in, the bench at
+fast did not finish in 8 minutes and was stopped, while the copy without them takes under a minute there.
 
 ## Detector port limiter above the rating at fast (open)
 The stress bench reads 2.034 V of |Vgd| at fast in the B port's limiter latch (xportb.xmnx3p), whose nodes
