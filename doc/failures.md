@@ -180,16 +180,17 @@ the plan's 100 ppm. The generator now sits in the bias cell and its vg is shared
 at tt, schematic, signoff sim, commit 8717149).
 
 ## Steering reach just short at tt, steps graded (open)
-With the MIM-coupled core, steer reaches 39.06 degrees at tt (row: 40) and 41.25 at fast. Two things show in
-the runs. At tt the array is already steered at zero outer detune (-15.3, -30.7 and -31.0 degrees), the Z1
+With the MIM-coupled core, steer reaches 39.06 degrees at tt, 38.43 at slow (row: 40) and 41.25 at fast. Two
+things show in the runs. At tt the array is already steered at zero outer detune (-15.3, -30.7 and -31.0
+degrees, and -17.8, -30.4 and -26.7 at slow), the Z1
 state above, because the common tune of 0.9 V that the array benches use now sits near the top of the band
 (2.643 GHz, against 2.287 to 2.635 GHz over 0 to 1.8 V): with the gates at about vdd - 0.6 V the main
 varactor finishes its swing by about 0.9 V at tt. At fast the zero state is in phase (0.1 to 0.2 degrees), but
 the steps grow along the chain (-41.2, -57.3 and -77.3 degrees at the last level), so the smallest step sets
 the reach. The grading and the zero-detune state belong to the coupling network and ksplit, which are tuned on
 this core; a gate bias nearer vdd - 0.5 V, or a gate node of its own for the main varactor, would move the band
-centre back toward 0.9 V within the ratings (steer at tt, commit f3fc64d, and at fast, commit 438c9f7,
-schematic, signoff sim).
+centre back toward 0.9 V within the ratings (steer at tt, commit f3fc64d, and at slow and fast, commit
+438c9f7, schematic, signoff sim).
 
 ## Off current read through the tester relay
 The first off figures were taken over the last 100 ns before ibias returns, and the tester relay closes 20 ns
