@@ -187,3 +187,71 @@ fast (the outer pairs at 2.640 and 2.620 GHz, the middle link broken) and at the
 from 1.27 to 1.9% at once, where the bench climbs in smaller steps, so the lock-range bench itself must confirm
 the figure; it was not run on this netlist. The earlier lock-range figures (2.05% at fast) were taken with the
 cross capacitors and the first core.
+
+## Array leaves the in-phase state at the top of the tune range (open)
+With the varactors coupled to the tank through MIM, the tune bench reads the array unlocked at vtune 1.8 V at
+tt and slow, while the frequency holds (2.635 GHz at tt). At tt the three steps grow from -0.2 degrees at
+200 ns to -5.9, -8.9 and -6.7 degrees at 320 ns, all four outputs staying on one frequency. At vtune 0 V, and at
+fast at both ends, the steps stay within 0.3 degrees. This is review finding Z1 with the new core: the in-phase
+state is unstable at the top of the band, and the array now leaves it slowly enough that it is still moving when
+the bench ends, where the first circuit had already settled into a steered state. The cause lies in the
+coupling network's phase against frequency, which is being tuned on this core (tune at tt, slow and fast,
+schematic, signoff sim, commit befd691).
+
+## Tail rail held up long after ibias is removed
+The first standby run left the tail rail at 0.197 V 5.6 us after ibias was removed (tt). The rail's 51 pF drains
+only through the master diode, whose current falls as the rail does, so in subthreshold the rail decays with
+the logarithm of time and the tails keep drawing for milliseconds. The tester source's 1 Mohm shunt to the
+supply, left on the pin, would also feed the master about 1 uA, which the mirrors multiply by 160. A
+bias-absent clamp was added to the bias cell: a mirror of the master pulls against a weak PMOS, and once the
+master carries less than about four times that PMOS's current, a 0.42/4 um NMOS pulls the master node and,
+through the filter, the rail to vss. The clamp sinks less than 50 uA, so ibias lifts the master again when it
+returns. The standby bench opens the tester's channel with a relay once the source is off. The rail then falls
+to 12 mV at tt and 23 mV at slow 11.6 us after removal and comes back to 0.95 V when ibias returns (standby,
+schematic, signoff sim, commit 8717149).
+
+## Standby and off currents held up by the detector ports (open)
+With en low the followers' sinks are now off (nb2 at 28 mV) and the tails park 8.48 mA at tt, but the whole
+array still draws 21.51 mA at tt and 13.52 mA at slow, and 9.92 mA at tt and 4.11 mA at slow with ibias removed
+(standby, schematic, signoff sim, commit 8717149). The rest is the detector ports' self-biased limiters, which
+stay on until their test-mode switch is added, so the standby and off rows stay in signoff/pending until then.
+With the ports and mixers taken out of a copy of the netlists (a diagnostic run outside the repository, tt),
+the same bench gives 8.647 mA in standby against 8.487 mA of parked tails, a margin of 0.84 mA, and 0.047 uA
+with ibias removed; 0.847 mA and 0.037 uA at slow, 0.834 mA and 0.59 uA at fast. With the ports in, the bench at
+fast did not finish in 8 minutes and was stopped, while the copy without them takes under a minute there.
+
+## Detector port limiter above the rating at fast (open)
+The stress bench reads 2.034 V of |Vgd| at fast in the B port's limiter latch (xportb.xmnx3p), whose nodes
+overshoot the rails by about 55 mV at the edges, against 1.98 V. The same device is the worst at tt (1.894 V)
+and slow (1.700 V). In the core the largest figure is 1.977 V at fast, the parking PMOS's gate with en low
+(the on-chip supply), and in the followers 1.718 V (stress at tt, slow and fast, schematic, signoff sim, commits
+5bb6f66 and fde6b85).
+
+## Varactor gate bias made in each core
+The first MIM-coupled core made its varactor gate bias in each core, from a 0.5/1.3 um device on the tail rail
+into 110 kohm. vco_tune at tt then gave df/f per dI/I of +0.040 against -0.030 before, because a change of that
+device's current moves the gate bias: the difference is about 110 ppm of frequency for each millivolt of gate
+bias, since the gate bias sits under the detune varactors exactly as a detune line does. A per-core device that
+small mismatches by several percent, which is tens of millivolts and thousands of ppm between elements against
+the plan's 100 ppm. The generator now sits in the bias cell and its vg is shared by the four cores (vco_tune
+at tt, schematic, signoff sim, commit 8717149).
+
+## Steering reach just short at tt, steps graded (open)
+With the MIM-coupled core, steer reaches 39.06 degrees at tt, 38.43 at slow (row: 40) and 41.25 at fast. Two
+things show in the runs. At tt the array is already steered at zero outer detune (-15.3, -30.7 and -31.0
+degrees, and -17.8, -30.4 and -26.7 at slow), the Z1
+state above, because the common tune of 0.9 V that the array benches use now sits near the top of the band
+(2.643 GHz, against 2.287 to 2.635 GHz over 0 to 1.8 V): with the gates at about vdd - 0.6 V the main
+varactor finishes its swing by about 0.9 V at tt. At fast the zero state is in phase (0.1 to 0.2 degrees), but
+the steps grow along the chain (-41.2, -57.3 and -77.3 degrees at the last level), so the smallest step sets
+the reach. The grading and the zero-detune state belong to the coupling network and ksplit, which are tuned on
+this core; a gate bias nearer vdd - 0.5 V, or a gate node of its own for the main varactor, would move the band
+centre back toward 0.9 V within the ratings (steer at tt, commit f3fc64d, and at slow and fast, commit
+438c9f7, schematic, signoff sim).
+
+## Off current read through the tester relay
+The first off figures were taken over the last 100 ns before ibias returns, and the tester relay closes 20 ns
+before that and dumps its channel's charge into the pin. With the detector ports taken out that read 23 uA at
+tt, against 2.5 nA from an operating point with no bias. The off window now ends 50 ns before ibias returns,
+and the off phase lasts 39.6 us, which gives 0.047 uA (standby on a copy without the ports, tt, schematic,
+commit 60c0467).
