@@ -22,6 +22,10 @@ Cbias vbat ibias 1p
 Ven enx 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
 Ren enx en 50
 
+* test enable from the tester, high (test_on=1) or low for the whole run; every bench sets test_on
+Vtest testx 0 pwl(0 0 1n 0 1.2n {test_on*vdd})
+Rtest testx test_en 50
+
 * common tune and detune lines from DAC buffers, driven by each bench's vtunex, vdet1x, vdet4x
 Rtune vtunex vtune 100
 Ctune vtune 0 10p
@@ -42,7 +46,7 @@ Co4n out4n 0 100f
 Ctp tp 0 5p
 Rtp tp 0 1meg
 
-xdut vdd vssi ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out4p out4n tp sel0 sel1 mux_en ebesync
+xdut vdd vssi ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out4p out4n tp sel0 sel1 mux_en test_en ebesync
 
 * Seeded tank noise through start-up, one stream per element (kick_share=1 gives all four one
 * stream). The steps are rounded and start 5 ps off the ns grid: a step that lands on the enable

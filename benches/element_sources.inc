@@ -17,6 +17,8 @@ Rbias vbat ibias 1meg
 Cbias vbat ibias 1p
 Ven enx 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
 Ren enx en 50
+Vtest testx 0 0
+Rtest testx test_en 50
 Rtune vtunex vtune 100
 Ctune vtune 0 10p
 Rdet1 vdet1x vdet1 100
@@ -24,7 +26,7 @@ Cdet1 vdet1 0 10p
 
 * the element with its followers loaded by the output pins and one mixer on its two ports
 xbias vdd vssi ibias en nb nb2 ent bias
-x1 vdd vssi vtune vdet1 vdet1 nb nb2 ent lp ln rp rn out1p out1n lop lon sigp sign t1p t1n element
+x1 vdd vssi vtune vdet1 vdet1 nb nb2 ent lp ln rp rn out1p out1n lop lon sigp sign t1p t1n test_en element
 xmix vssi lop lon sigp sign pdout pd_mix
 
 * the array's cross capacitors and line bypass, as every element sees them

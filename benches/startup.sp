@@ -1,5 +1,5 @@
 * startup: enable to 90% amplitude and to lock, with independent seeds and with element 3 inverted
-.param t_en=20n
+.param t_en=20n test_on=0
 .include benches/array_sources.inc
 
 .param t_stop=440n

@@ -1,5 +1,5 @@
 * steer: phase progression over a stair of symmetric outer detune levels on each sign
-.param t_en=2n
+.param t_en=2n test_on=0
 .include benches/array_sources.inc
 
 * outer detune stair, each level held 70 ns, outer elements opposite

@@ -1,5 +1,5 @@
 * stepcheck: the array's steady steps at 0.1 V of outer detune with the 8 ps maximum step and with 4 ps
-.param t_en=2n
+.param t_en=2n test_on=0
 .include benches/array_sources.inc
 
 .param dv=0.1 t_stop=260n

@@ -1,5 +1,7 @@
 * system: whole circuit, sequencer in Icarus, start-up then three starts at zero and both signs of outer detune
 .param t_en=2n
+* test mode from the start, so the ports settle with the array
+.param test_on=1
 * outer detune applied by the tester before the second and third starts, about 30 degrees at tt
 .param dv_state=0.07
 .include benches/array_sources.inc

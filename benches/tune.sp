@@ -1,5 +1,5 @@
 * tune: common locked frequency at both ends of the common tune, zero outer detune
-.param t_en=2n
+.param t_en=2n test_on=0
 .include benches/array_sources.inc
 
 .param t_switch=200n t_lo_end=200n t_hi_end=320n

@@ -51,14 +51,14 @@ class Bench:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         self.trials = 0
 
-    def simulate(self, name, title, body, array=True):
-        """Write NAME.sp around the array's (or one element's) sources and run it."""
+    def simulate(self, name, title, body, array=True, test=False):
+        """Write NAME.sp around the array's (or one element's) sources and run it, in test mode if asked."""
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join([
             f"* {title}",
             f".include {self.header}",
             f".include {self.netlist}",
-            ".param t_en=2n",
+            f".param t_en=2n test_on={int(test)}",
             f".include {ROOT}/benches/array_sources.inc" if array else "",
             body,
             ".end", ""]))
@@ -279,7 +279,7 @@ def prodtest(bench):
         raise phase.MeasurementError("SIGNOFF_TARGET is not set to a phase magnitude")
     dv, _ = find_detune(bench, target)
     body = f".param dv_state={dv:.6f}\n" + sequence_text()
-    bench.simulate("waves", f"production test at {target:g} degrees through the sequencer", body)
+    bench.simulate("waves", f"production test at {target:g} degrees through the sequencer", body, test=True)
     run = run_of(bench, "waves", extra=post.EXTRA["system"])
     found, problems = post.reads(run, vdd=bench.vdd)
     if problems:

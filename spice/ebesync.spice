@@ -6,14 +6,14 @@
 .param ksplit=-0.1
 
 .subckt ebesync vdd vss ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out4p out4n
-+ tp sel0 sel1 mux_en
++ tp sel0 sel1 mux_en test_en
 xbias vdd vss ibias en nb nb2 ent bias
 
 * elements: outer ones 1:0 and 0:1, inner ones split; the cores hold the coupling halves
-x1 vdd vss vtune vdet1 vdet1 nb nb2 ent end1p end1n c12p c12n out1p out1n lo1p lo1n sig1p sig1n t1p t1n element
-x2 vdd vss vtune vdet1 vdet4 nb nb2 ent c12p c12n c23p c23n out2p out2n lo2p lo2n sig2p sig2n t2p t2n element
-x3 vdd vss vtune vdet4 vdet1 nb nb2 ent c23p c23n c34p c34n out3p out3n lo3p lo3n sig3p sig3n t3p t3n element
-x4 vdd vss vtune vdet4 vdet4 nb nb2 ent c34p c34n end4p end4n out4p out4n lo4p lo4n sig4p sig4n t4p t4n element
+x1 vdd vss vtune vdet1 vdet1 nb nb2 ent end1p end1n c12p c12n out1p out1n lo1p lo1n sig1p sig1n t1p t1n test_en element
+x2 vdd vss vtune vdet1 vdet4 nb nb2 ent c12p c12n c23p c23n out2p out2n lo2p lo2n sig2p sig2n t2p t2n test_en element
+x3 vdd vss vtune vdet4 vdet1 nb nb2 ent c23p c23n c34p c34n out3p out3n lo3p lo3n sig3p sig3n t3p t3n test_en element
+x4 vdd vss vtune vdet4 vdet4 nb nb2 ent c34p c34n end4p end4n out4p out4n lo4p lo4n sig4p sig4n t4p t4n test_en element
 
 * detectors: B port of element i against A port of element i+1
 xpd12 vss lo2p lo2n sig1p sig1n pd12 pd_mix

@@ -1,10 +1,11 @@
 * one array element: core, tank inductor, followers, one A and one B detector port
-.subckt element vdd vss vtune vda vdb nb nb2 en lp ln rp rn outp outn lop lon sigp sign tp tn
+.subckt element vdd vss vtune vda vdb nb nb2 en lp ln rp rn outp outn lop lon sigp sign tp tn test_en
 xcore vdd vss tp tn vtune vda vdb nb en lp ln rp rn vco_core
 xind tp tn vdd ind_diff
 xbuf vdd vss tp tn outp outn nb2 vco_buf
-xporta vdd vss outp outn lop lon pd_port_a
-xportb vdd vss outp outn sigp sign pd_port_b
+xporta vport vss outp outn lop lon pd_port_a
+xportb vport vss outp outn sigp sign pd_port_b
+xtest vdd vss en test_en vport lop lon sigp sign test_switch
 
 * wire load estimates
 * tank: two 150 um runs on top metal to the inductor ports; outputs: 100 um to the ports

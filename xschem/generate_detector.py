@@ -19,7 +19,9 @@ SIZES = dict(
     limiter_c=20e-15,          # first inverter's input; both CF lose it, so both poles sit at R (CF + Cin)
     coupling_side=60,          # 7.2 pF, 33 times the filter C
     bypass_side=60,
-    bias_l=100,                # 100 kohm, W 0.35
+    # 5.4 kohm, W 0.35: with the ports unpowered outside test the coupling node falls to vss, and onto the
+    # 7.2 pF coupling capacitor this brings it back to the trip point in 40 ns, well inside the lock wait
+    bias_l=4.5,
     # limiter: low-Vt gain stages (they still have overdrive at ss, 1.62 V, -40 C), then standard inverters
     # A wide first stage limits harder, so the port delay depends less on the filter amplitude (x at A, 1 at B).
     gain=[(4.0, 8.0), (2.0, 4.0)],
@@ -32,8 +34,9 @@ SIZES = dict(
     stage_coupling_c=100e-15,
     stage_feedback_l=50,
     stage_bias="trip",        # self-bias from the stage output made the duty follow the input amplitude
-    # mixer dividers to 0..0.3 V, about 800 ohm Thevenin; switches 8 um, so Rf per half is 1.2 kohm
-    divider_w=1.0, divider_top_l=14.5, divider_bottom_l=2.9,
+    # mixer dividers to 0..0.3 V, about 1 kohm Thevenin; switches 8 um, so Rf per half is 1.2 kohm
+    # (5.10 and 1.32 kohm, at a width that Magic's generator draws)
+    divider_w=1.41, divider_top_l=20.9, divider_bottom_l=4.53,
     switch_w=8.0,
     dummy_w=4.0,
     rf_w=2.85, rf_l=10.0, cf=2e-12,
