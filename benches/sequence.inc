@@ -23,7 +23,7 @@ Cdone done 0 100f
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) v(tp)
 .save v(xdut.pd12) v(xdut.pd23) v(xdut.pd34) v(sample) v(done) v(sel0) v(sel1) v(mux_en) i(vsupply)
-.tran 8p {t_stop} 0 8p
+.tran 12p {t_stop} 0 12p
 
 .control
 set num_threads=1

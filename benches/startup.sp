@@ -12,7 +12,7 @@ Vmuxen mux_en 0 0
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) v(xdut.nb) v(vssi)
 .save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n)
-.tran 8p {t_stop} 0 8p
+.tran 12p {t_stop} 0 12p
 
 .control
 set num_threads=1

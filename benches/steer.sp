@@ -2,17 +2,17 @@
 .param t_en=2n test_on=0
 .include benches/array_sources.inc
 
-* outer detune stair, each level held 70 ns, outer elements opposite
-.param t_zero=200n t_plus1=270n t_plus2=340n t_plus3=410n t_plus4=480n t_plus5=550n t_minus1=620n t_minus2=690n t_minus3=760n t_minus4=830n t_minus5=900n
-Vdet1 vdet1x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc+0.04} 270n {vdetc+0.04} 271n {vdetc+0.07} 340n {vdetc+0.07} 341n {vdetc+0.1} 410n {vdetc+0.1} 411n {vdetc+0.13} 480n {vdetc+0.13} 481n {vdetc+0.16} 550n {vdetc+0.16} 551n {vdetc-0.04} 620n {vdetc-0.04} 621n {vdetc-0.07} 690n {vdetc-0.07} 691n {vdetc-0.1} 760n {vdetc-0.1} 761n {vdetc-0.13} 830n {vdetc-0.13} 831n {vdetc-0.16} 900n {vdetc-0.16})
-Vdet4 vdet4x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc-0.04} 270n {vdetc-0.04} 271n {vdetc-0.07} 340n {vdetc-0.07} 341n {vdetc-0.1} 410n {vdetc-0.1} 411n {vdetc-0.13} 480n {vdetc-0.13} 481n {vdetc-0.16} 550n {vdetc-0.16} 551n {vdetc+0.04} 620n {vdetc+0.04} 621n {vdetc+0.07} 690n {vdetc+0.07} 691n {vdetc+0.1} 760n {vdetc+0.1} 761n {vdetc+0.13} 830n {vdetc+0.13} 831n {vdetc+0.16} 900n {vdetc+0.16})
+* outer detune stair, each level held 90 ns (40 ns to settle, then the 50 ns lock window), outer elements opposite
+.param t_zero=200n t_plus1=290n t_plus2=380n t_plus3=470n t_plus4=560n t_plus5=650n t_minus1=740n t_minus2=830n t_minus3=920n t_minus4=1010n t_minus5=1100n
+Vdet1 vdet1x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc+0.04} 290n {vdetc+0.04} 291n {vdetc+0.07} 380n {vdetc+0.07} 381n {vdetc+0.1} 470n {vdetc+0.1} 471n {vdetc+0.13} 560n {vdetc+0.13} 561n {vdetc+0.16} 650n {vdetc+0.16} 651n {vdetc-0.04} 740n {vdetc-0.04} 741n {vdetc-0.07} 830n {vdetc-0.07} 831n {vdetc-0.1} 920n {vdetc-0.1} 921n {vdetc-0.13} 1010n {vdetc-0.13} 1011n {vdetc-0.16} 1100n {vdetc-0.16})
+Vdet4 vdet4x 0 pwl(0 {vdetc} 200n {vdetc} 201n {vdetc-0.04} 290n {vdetc-0.04} 291n {vdetc-0.07} 380n {vdetc-0.07} 381n {vdetc-0.1} 470n {vdetc-0.1} 471n {vdetc-0.13} 560n {vdetc-0.13} 561n {vdetc-0.16} 650n {vdetc-0.16} 651n {vdetc+0.04} 740n {vdetc+0.04} 741n {vdetc+0.07} 830n {vdetc+0.07} 831n {vdetc+0.1} 920n {vdetc+0.1} 921n {vdetc+0.13} 1010n {vdetc+0.13} 1011n {vdetc+0.16} 1100n {vdetc+0.16})
 Vtune vtunex 0 0.9
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)
-.tran 8p 900n 0 8p
+.tran 12p 1100n 0 12p
 
 .control
 set num_threads=1

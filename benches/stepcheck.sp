@@ -1,4 +1,4 @@
-* stepcheck: the array's steady steps at 0.1 V of outer detune with the 8 ps maximum step and with 4 ps
+* stepcheck: the array's steady steps at 0.1 V of outer detune with the 12 ps maximum step and with 6 ps
 .param t_en=2n test_on=0
 .include benches/array_sources.inc
 
@@ -17,13 +17,13 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-tran 8p 260n 0 8p
+tran 12p 260n 0 12p
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 let d3 = v(out3p) - v(out3n)
 let d4 = v(out4p) - v(out4n)
 wrdata waves.txt d1 d2 d3 d4
-tran 4p 260n 0 4p
+tran 6p 260n 0 6p
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 let d3 = v(out3p) - v(out3n)

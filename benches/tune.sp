@@ -11,7 +11,7 @@ Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)
-.tran 8p {t_hi_end} 0 8p
+.tran 12p {t_hi_end} 0 12p
 
 .control
 set num_threads=1

@@ -88,7 +88,7 @@ Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 Vmuxen mux_en 0 0
 {OUTPUT_SAVES}
-.tran 8p {{t_stop}} 0 8p
+.tran 12p {{t_stop}} 0 12p
 .control
 set num_threads=1
 option klu
@@ -173,7 +173,7 @@ def single_frequencies(bench):
 Vtune vtunex 0 0.9
 Vdet1 vdet1x 0 pwl({pwl(levels, SINGLE_FIRST, SINGLE_LEVEL)})
 .save v(out1p) v(out1n)
-.tran 8p {{t_stop}} 0 8p
+.tran 12p {{t_stop}} 0 12p
 .control
 set num_threads=1
 option klu
