@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ebesync.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test blocks bench clean
+.PHONY: all netlists rtl test blocks bench crossings mismatch clean
 
 all: netlists rtl build/kick.inc
 
@@ -31,14 +31,27 @@ build/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 
 # block benches of the review's findings, one corner at a time: make blocks CORNER=slow
-BLOCKS := vco_tune pd_duty pd_law pd_law_array mux_settle seq_drive stepcheck
+BLOCKS := vco_tune pd_duty pd_law pd_law_array mux_settle seq_drive stepcheck port_off
 blocks: all
 	@for bench in $(BLOCKS); do signoff sim benches/blocks.toml $$bench --corner $(CORNER) --schematic || exit 1; done
 
 # one array bench at one corner while designing: make bench BENCH=system CORNER=tt
+# A bench that writes a table (system does) has it printed in full at the end.
 BENCH ?= system
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic --out build/bench/$(BENCH)
+	@table=build/bench/$(BENCH)/spec/$(BENCH)/$(CORNER)/table.txt; if [ -f $$table ]; then echo; cat $$table; fi
+
+# the shortest array benches at the crossings of supply and temperature, two runs at a time (long)
+crossings: all
+	signoff sim benches/crossings.toml tune startup steer --corner fast_low_hot,slow_cold_low,fast_hot_high \
+	  --schematic -j 2 --out build/crossings/array
+	signoff sim benches/crossings.toml lockrange --corner slow_hot_high --schematic -j 2 --out build/crossings/lockrange
+
+# the uniform progression over 64 mismatch samples at tt, two runs at a time (long)
+mismatch: all
+	signoff sim $(CONFIG) uniform --corner tt --schematic --samples 64 -j 2 --out build/mismatch
+	python3 -m ebesync.post mismatch build/mismatch/spec/values.csv
 
 clean:
 	rm -rf build

@@ -203,6 +203,31 @@ def phase_from_level(ratio):
     return abs(90.0 * (1.0 - ratio))
 
 
+STATE_NAMES = ("zero", "plus", "minus")
+CHANNELS = ("PD12", "PD23", "PD34")
+
+
+def summary(states, found, power):
+    """The system run as a small table: each output's phase against out1 in each state, the common
+    frequency, each mux read against its detector, and the supply power."""
+    lines = ["state    out1     out2     out3     out4     f (GHz)   locked"]
+    for name, found_state in zip(STATE_NAMES, states):
+        if found_state.all_locked:
+            phases = "".join(f"{value:9.2f}" for value in np.concatenate([[0.0], np.cumsum(found_state.steps)]))
+        else:
+            phases = f"{'unlocked':>36}"
+        lines.append(f"{name:<6}{phases}{found_state.common / 1e9:11.4f}{found_state.locked:6d}/4")
+    lines.append("phases in degrees against out1, over the last 50 ns of each state's reads")
+    lines.append("")
+    lines.append("read  state  channel  tp (V)    detector (V)  error (%)")
+    for index, (start, end, channel, pin, level) in enumerate(found):
+        lines.append(f"{index + 1:<6}{STATE_NAMES[index // 3]:<7}{CHANNELS[channel]:<9}{pin:<10.5f}{level:<14.5f}"
+                     f"{100 * abs(pin - level) / abs(level):.4f}")
+    lines.append("")
+    lines.append(f"supply power {power * 1e3:.2f} mW, from the first start to the end of the run")
+    return lines
+
+
 def system(run):
     vdd = need(run.params, "vdd")
     found, problems = reads(run)
@@ -221,6 +246,11 @@ def system(run):
     complete = not problems and len(states) == 3
     locked = min(found.locked for found in states) if complete else 0
     power = run.average("supply", need(run.params, "t_start1"), run.time[-1]) * vdd
+
+    # The table goes to its own file as well, because signoff shortens long printouts.
+    table = summary(states, found, power)
+    (run.folder / "table.txt").write_text("\n".join(table) + "\n")
+    show(table)
     show([f"sequence_ok = {int(complete)}", f"power_mw = {power * 1e3:.3f}", f"locked = {locked}"])
 
 
@@ -293,6 +323,21 @@ def stepcheck(run):
     show([f"step_moved_deg = {max(moved):.4f}", f"f_moved_pct = {100 * abs(half.common / full.common - 1):.4f}"])
 
 
+def mismatch(path, row="uniform"):
+    """Worst spread and its sigma over the samples of a mismatch run, from signoff's values.csv."""
+    import csv
+    try:
+        with open(path, newline="") as handle:
+            values = [float(line["value"]) for line in csv.DictReader(handle) if line.get("row") == row]
+    except (OSError, KeyError, ValueError) as error:
+        raise phase.MeasurementError(f"can't read the samples in {path}: {error}") from None
+    if len(values) < 2:
+        raise phase.MeasurementError(f"{len(values)} samples of {row} in {path}")
+    values = np.array(values)
+    return [f"samples = {len(values)}", f"worst_spread_deg = {values.max():.3f}",
+            f"mean_spread_deg = {values.mean():.3f}", f"sigma_spread_deg = {values.std(ddof=1):.3f}"]
+
+
 EXTRA = {
     "tune": [],
     "steer": [],
@@ -305,6 +350,13 @@ EXTRA = {
 def main(argv=None):
     argv = argv or sys.argv[1:]
     benches = {"tune": tune, "steer": steer, "system": system, "startup": startup, "stepcheck": stepcheck}
+    if len(argv) == 2 and argv[0] == "mismatch":
+        try:
+            show(mismatch(argv[1]))
+        except phase.MeasurementError as error:
+            print(f"Error: measurement failed: {error}")
+            raise SystemExit(1)
+        return
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m ebesync.post {'|'.join(benches)}")
     folder = os.environ.get("SIGNOFF_DIR", ".")

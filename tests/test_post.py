@@ -123,3 +123,50 @@ def test_reads_take_the_supply_from_the_deck_or_from_the_caller():
 def test_reads_flag_a_pin_off_its_detector():
     _, problems = post.reads(_Sequence(wrong_pin=(1, 2)), vdd=1.8)
     assert len(problems) == 1 and "read 5" in problems[0] and "pd34" in problems[0]
+
+
+def write_values(path, spreads):
+    rows = ["row,where,value,unit,netlist"] + [f"uniform,tt/{index},{value},deg,schematic" for index, value in enumerate(spreads)]
+    rows.append("uniform_target,tt/0,30.1,deg,schematic")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("spreads", [[2.0, 5.0, 3.0], [5.0, 3.0, 2.0]])
+def test_mismatch_takes_the_worst_spread_and_its_sigma(tmp_path, spreads):
+    lines = post.mismatch(write_values(tmp_path / "values.csv", spreads))
+    assert "samples = 3" in lines
+    assert "worst_spread_deg = 5.000" in lines
+    assert "sigma_spread_deg = 1.528" in lines
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value\nuniform,tt/0,abc\nuniform,tt/1,2\n", "row,where,value\nuniform,tt/0,2.0\n"])
+def test_mismatch_fails_on_a_garbled_or_short_list(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(phase.MeasurementError):
+        post.mismatch(path)
+
+
+def test_mismatch_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(phase.MeasurementError):
+        post.mismatch(tmp_path / "none.csv")
+
+
+def steady(steps, locked=4):
+    return phase.State(0.0, 50e-9, [2.4e9] * 4, 2.4e9, steps, [0.1] * 3, [True] * locked + [False] * (4 - locked))
+
+
+def test_system_summary_gives_phases_against_out1_and_read_errors():
+    states = [steady([0.5, -0.5, 0.0]), steady([-30.0, -32.0, -28.0]), steady([30.0, 32.0, 28.0], locked=3)]
+    found = [(0, 1, index % 3, 0.2 * 1.001, 0.2) for index in range(9)]
+    lines = post.summary(states, found, 0.0566)
+    plus = next(line for line in lines if line.startswith("plus"))
+    assert plus.split()[1:5] == ["0.00", "-30.00", "-62.00", "-90.00"]
+    assert plus.split()[5] == "2.4000"
+    assert "unlocked" in next(line for line in lines if line.startswith("minus"))
+    reads = [line for line in lines if line[:1].isdigit()]
+    assert len(reads) == 9
+    assert reads[4].split()[1:3] == ["plus", "PD23"]
+    assert reads[4].split()[-1] == "0.1000"
+    assert lines[-1].startswith("supply power 56.60 mW")
