@@ -30,6 +30,7 @@ SystemVerilog test sequencer.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | |
 | en | in | 0 or vdd | high enables the four tails |
+| test_en | in | 0 or vdd | with en high, powers the detector ports for a reading (test mode) |
 | ibias | in | 50 uA | into the bias master |
 | vtune | in | 0 to 1.8 V | common tune |
 | vdet1, vdet4 | in | 0 to vdd | zero detune at vdetc = vdd - 0.76 V |
@@ -71,35 +72,61 @@ In the production test at tt the detector read the 30 degree steps as 24.7, 28.9
 20.2, 25.2 and 22.5 the other; the causes found so far are in `doc/failures.md`. At slow the middle step runs
 about 7 degrees above the outer two (review finding C1), so the production-test steps miss their target there.
 
-Halving the maximum time step from 8 to 4 ps moved no step by more than 0.06 degrees and the frequency by
-0.088% (`stepcheck` at tt, schematic, a design run at commit a1593b5, at 0.1 V of outer detune: steps -34.4,
--38.1 and -35.2 degrees; the first check, before the steering change, gave 0.07 degrees and 0.11%).
+The array benches run with a 12 ps maximum time step. Halving it to 6 ps moved no step by more than 0.145
+degrees and the frequency by 0.197% (`stepcheck` at tt, schematic, test off, at 0.1 V of outer detune: steps
+-34.2, -38.0 and -35.2 degrees at 2.406 GHz). A 16 ps step moved them by 0.24 degrees and 0.35% against 8 ps,
+too much. Note that trapezoidal integration reads an oscillator slightly slow, so the frequencies printed are
+about 0.2% below those of a fine step.
+
+Outside test (en high, test_en low) the four test switches, eight detector ports, four mixers and the mux draw
+0.0015 uA at tt, 0.26 uA at fast and 0.00005 uA at slow, and 11.7, 19.3 and 7.7 mA in test (`port_off`,
+schematic, with follower-like drive). Turning test on moved the steps at 70 mV of outer detune by at most 0.07
+degrees (a production-test trial with test off against `system` in test mode, tt, schematic).
 
 ## Simulation cost
 
 The CI run at 97b6b72 on a clean clone (`.ci/run`, 8 cores, signoff's default parallel runs) took 2991 s of
-wall time, nearly all of it (2989 s) in the specification check, and 345.6 CPU-minutes of user time and 2.2
-of system time (the job's children, as the shell's `times` at the end of `.ci/run` gives them). That is above
-the plan's 240 CPU-minutes; the nine production-test runs take more than half of it. signoff's report carries no CPU time per run, so the table gives each run's wall
-time from its run folder; with at most eight runs at once on eight cores this is close to its CPU time.
+wall time and 345.6 CPU-minutes of user time and 2.2 of system time (the job's children, as the shell's
+`times` at the end of `.ci/run` gives them). Its run folders give each run's wall time, which with at most
+eight runs on eight cores is close to its CPU time. The budget is 200 CPU-minutes and 30 minutes of wall time.
 
-| bench | runs | wall time per run in CI |
-|---|---|---|
-| `prodtest` | three targets at each corner | 17 to 26 min |
-| `system`, 1.72 us | tt, slow, fast | 16.2, 13.2, 20.1 min |
-| `lockrange`, two stairs of up to 1.1 us | each corner | 16 min |
-| `startup` | slow | 6.7 min |
-| `steer`, 900 ns | each corner | 6 min |
-| `tune`, 320 ns | each corner | 2.3 min |
-| `uniform` | 16 mismatch samples at tt | about 2 min |
+Since that run, every bench that does not read the detectors runs with test off, so the eight ports' limiters
+no longer toggle, and the maximum time step is 12 ps instead of 8. The CPU times below (user plus system,
+`/usr/bin/time` around `signoff sim`, tt, schematic) were measured on a design machine shared with other
+simulations, where the same decks before these changes ran 2.3 (`tune`) and 2.5 (`steer`) times slower than
+in CI.
+
+| bench | runs per CI | CI at 97b6b72, per run | before, design machine | after, design machine |
+|---|---|---|---|---|
+| `prodtest` | 9 (three targets at each corner) | 17 to 26 min | | trial 4 min; read sequence over 50 min (timed out) |
+| `system`, 1.72 us in test mode | 3 | 16.2, 13.2, 20.1 min | | 53.7 min |
+| `lockrange`, two stairs of up to 1.1 us | 3 | 16 min | | not run |
+| `startup` | 1 (slow) | 6.7 min | | not measured |
+| `steer`, 900 ns, then 1.1 us | 3 | 6 min | 15.3 min | 15.4 min |
+| `tune`, 320 ns | 3 | 2.3 min | 5.2 min | 4.4 min |
+| `uniform` | 16 mismatch samples at tt | about 2 min | | not measured |
+
+With test off and the 12 ps step, `tune` costs 16% less and `steer` 18% less per simulated nanosecond (its
+stair is 22% longer, because each level now settles for 40 ns before its window). These benches were about
+110 of the 345.6 CPU-minutes, so they save about 15 to 20. The test-mode runs (`system` and the production test's
+read sequences) were about 240 of them, and test off does not reach them: the ports' edges, not the maximum
+step, set their time step (227 thousand points in 1.72 us, 7.6 ps on average). Scaled by 2.4 from the design
+machine to CI, `system` at tt would take about 22 minutes, so the whole CI run is estimated at 330 to 380
+CPU-minutes, well above the 200 budget. The next saving has to come from the test-mode runs, for example by
+leaving the two spare ports (element 1's A port and element 4's B port) unpowered in test, which removes a
+quarter of the limiter edges; their load on the followers is then that of a port outside test, which moved
+the steps by at most 0.07 degrees.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make bench BENCH=system CORNER=tt` | the main job: the whole circuit at tt with the sequencer, printing the four outputs' phases in each state and the supply power |
+| `make bench BENCH=system CORNER=tt` | the main job: the whole circuit at tt with the sequencer, ending with a table of the four outputs' phases in each state, the common frequency, each mux read against its detector and the supply power |
+| `make bench BENCH=steer CORNER=slow` | any other array bench at one corner; the figures are in `build/bench/BENCH/` |
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
-| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check) |
+| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test) |
+| `make crossings` | `tune`, `startup` and `steer` at ff, 1.62 V, 85 C, at ss, 1.62 V, -40 C with res and cap low, and at ff, 1.98 V, 85 C with res and cap high, then `lockrange` at ss, 1.62 V, 85 C with res and cap high (the corners are in `benches/crossings.toml`), two runs at a time |
+| `make mismatch` | `uniform` at tt over 64 mismatch samples, two at a time, then the worst spread and its sigma |
 
 ## Required tools
 

@@ -29,3 +29,9 @@ filter resistor into the common output with 2 pF, so the read time constant is u
 opposite gate-to-signal skew, which cancels to first order at every corner. Half-size dummy switches gated in
 antiphase take back the charge that the switches inject into the divider nodes. The law stays
 phi = 90 (1 - V/V0).
+
+## Test enable
+A `test_en` pin joins en in a small test switch per element (a NAND of the two, a 400/0.25 um PMOS header on
+the element's A and B ports with 5 pF on the ports' supply, and clamps that hold the ports' outputs at vss
+outside test). The ports' coupling nodes are biased through 5.4 kohm instead of 100 kohm, so they return to the
+trip point within about 40 ns of test turning on, inside the sequencer's lock wait.

@@ -130,3 +130,30 @@ holds the array's inputs (second harmonic, 10% amplitude step between the pair);
 schematic, signoff sim), much as the array does. The next attempt has to make the port delay independent of
 amplitude and reject the common mode ahead of the limiters. The
 production-test rows stay in signoff/pending.
+
+## Test-enable header leaked at fast
+The first header of each element's ports was a 200/0.15 um PMOS. Outside test the four headers, the ports and
+the mux drew 12.5 uA at ff, 1.98 V and 85 C against 10 uA, nearly all of it the headers' subthreshold leakage
+(3.1 uA each). At L = 0.25 um the leakage of one header fell to about 1 nA, and 400 um of width keeps its drop
+near 60 mV at fast. The detector then draws 0.26 uA outside test at fast (mostly the mux), 0.0015 uA at tt
+and 0.00005 uA at slow (port_off, schematic).
+
+## Time step of 16 ps too coarse
+Against 8 ps, a 16 ps maximum step moved the steered steps by up to 0.24 degrees and the frequency by 0.35%
+(stepcheck at tt, schematic, test off), above the 0.2 degree bound. The array benches take 12 ps, which moved
+them by 0.145 degrees and 0.197% against 6 ps.
+
+## Tune reads unlocked at 1.8 V with the ports off
+With test off, `tune` at tt read only one output locked at vtune 1.8 V (tune at tt, schematic, 12 ps step).
+The zero-detune state at vtune 0 V now sits at -1.2, -1.7 and -1.2 degrees instead of -2.0, -2.8 and -2.0,
+and after the tune step the array drifts away from it toward the same steered state as before (-15.5, -24.1
+and -19.1 degrees at 320 ns), still moving by 0.8 to 1.3 degrees over the last 50 ns. Starting nearer the
+in-phase state, it takes longer to leave it. This is the instability of the in-phase state at zero detune
+(review finding Z1), which the ports' load shifts. The bench was not lengthened, because that would only let
+the array settle into the wrong state; the row stays failing until the in-phase state is made stable.
+
+## Production-test sequence timed out
+The production test at tt for 30 degrees (signoff sim, schematic) found its detune in one trial (-28.4, -32.0
+and -28.0 degrees at 70 mV, test off), but its 1.72 us read sequence in test mode ran past the search's
+3000 s limit on a machine shared with other runs, where the same-length `system` run took 53.7 CPU-minutes.
+No production-test figure came from this run.
