@@ -1,5 +1,5 @@
 * tune: locked frequency and zero-detune steps at vtune 0, 0.9 and 1.8 V, from the kick and from its mirror image
-.param t_en=2n
+.param t_en=2n test_on=0
 .include benches/array_sources.inc
 
 * tune stair; each later level settles 60 ns ahead of its 50 ns lock window
@@ -20,7 +20,7 @@ Bm3 xdut.t3n xdut.t3p I={kick_mirror_rms}*v(kg)*v(n2f)
 Bm4 xdut.t4n xdut.t4p I={kick_mirror_rms}*v(kg)*v(n1f)
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)
-.tran 8p {t_hi_end} 0 8p
+.tran 12p {t_hi_end} 0 12p
 
 .control
 set num_threads=1
