@@ -34,6 +34,22 @@ opposite gate-to-signal skew, which cancels to first order at every corner. Half
 antiphase take back the charge that the switches inject into the divider nodes. The law stays
 phi = 90 (1 - V/V0).
 
+## Varactors behind MIM coupling capacitors
+The varactors' gates no longer sit on the tank. Each tank side couples through a 70 x 70 um MIM (about 10 pF)
+onto one gate node shared by that side's main varactor (275/0.5) and split detune varactor (166/0.5 in all,
+shared as (1 + ksplit)/2 and (1 - ksplit)/2 between the near and far lines). Each gate node is biased at vg
+through 540 um of 0.35 um res_high_po (about 0.54 Mohm), so the bias resistors' noise is filtered well below
+1 MHz. vg is made once, in the bias cell, by a small device on the tail rail that sinks about 6 uA through a
+res_high_po from vdd, and is shared by the four cores, because a per-core generator of that size would
+mismatch by tens of millivolts and vg moves the frequency by about 110 ppm per mV. It sits about 0.6 V below
+vdd (1.18 V at tt, 1.04 V at slow, 1.34 V at fast) and draws nothing once ibias is removed. The zero-detune
+level of the detune lines is vdetc = vdd - 1.18 V. The fixed tank MIM is 11.3 um square.
+
+## Standby and off
+With en low the sink rail of the followers is held at vss by a small NMOS in the bias cell, so only the
+tails' parked current and the bias flow. Once ibias is removed a clamp pulls the tail rail to vss, because
+otherwise the rail's 51 pF drains only through the master in subthreshold.
+
 ## Test enable
 A `test_en` pin joins en in a small test switch per element (a NAND of the two, a 400/0.25 um PMOS header on
 the element's A and B ports with 5 pF on the ports' supply, and clamps that hold the ports' outputs at vss
