@@ -1,7 +1,7 @@
 * one element alone with its bias, sources and loads as in the array, for free-running frequency
 .include spice/ebesync.spice
 
-.param vdetc='vdd-1.18' kick_rms=0.82u
+.param vdetc='vdd-1.18' kick_rms=0.82u test_on=0
 
 * supply and ground through the package
 Vsupply vbat 0 {vdd}
@@ -17,7 +17,7 @@ Rbias vbat ibias 1meg
 Cbias vbat ibias 1p
 Ven enx 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
 Ren enx en 50
-Vtest testx 0 0
+Vtest testx 0 {test_on*vdd}
 Rtest testx test_en 50
 Rtune vtunex vtune 100
 Ctune vtune 0 10p

@@ -54,7 +54,11 @@ Co4n out4n 0 100f
 Ctp tp 0 5p
 Rtp tp 0 1meg
 
-xdut vdd vssi ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out4p out4n tp sel0 sel1 mux_en ebesync
+* test_en left high by the tester: en low alone must turn the detector ports off
+Vtest testx 0 {vdd}
+Rtest testx test_en 50
+
+xdut vdd vssi ibias en vtune vdet1 vdet4 out1p out1n out2p out2n out3p out3n out4p out4n tp sel0 sel1 mux_en test_en ebesync
 
 * Tail currents are read inside the kit's device wrapper, so the names follow the schematic.
 .save i(vsupply) v(xdut.nb)

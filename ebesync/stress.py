@@ -214,6 +214,8 @@ def deck_body(found):
     return f"""
 .param t_stop={stop:.4g} vtop='max(vdd, 1.8)'
 .include {ROOT}/benches/element_sources.inc
+* test mode, so the detector ports run and are judged too
+.param test_on=1
 Vtune vtunex 0 pwl({' '.join(tune)})
 Vdet1 vdet1x 0 pwl({' '.join(detune)})
 .save {saves}
