@@ -8,8 +8,13 @@ only faults they could show. A second reading found R11 to R13, and the changed 
 by a reader who had not written the fixes (R14 to R18). The first cut on transistors changed the plan in four
 places (bypassed tune and detune lines, lagging cross capacitors on the links, ksplit = -0.1, a two-half
 resistive-divider mixer). One more reader who had no part in those changes worked cases through them by hand
-(C1 to C5); those rows have no fix yet unless the row says so. The table keeps each fault with the test or run
-that covers it. "Open" in the last column means the covering run exists but does not yet pass, or has
+(C1 to C5); those rows have no fix yet unless the row says so. A review of the first circuit's netlists, benches
+and run folders at tt, slow and fast found D1 to D4, and its `tune` waveforms showed Z1; the plan's modes and
+device ratings that answer them were read once more by a reader who had no part in them (M1 to M4). The changed
+design (MIM-coupled varactors with a shared gate bias, links without cross capacitors, tap resistors and
+bypasses, the test switch, standby and off) was read by one more reader who had no part in it, who worked
+cases with short decks on the schematics (V1 to V4). The table keeps each fault with the test or run that covers
+it. "Open" in the last column means the covering run exists but does not yet pass, or has
 not been run at the corner that matters; the pending list carries those items.
 
 .. list-table::
@@ -185,3 +190,116 @@ not been run at the corner that matters; the pending list carries those items.
      - locking range
      - Not yet: Rc lowered by cos(Phi) with C_x scaled with it, if `lockrange` shows the shortfall.
      - `lockrange` at every corner and at the res-high-hot crossing (crossing not run yet).
+   * - D1
+     - With en low the tails park 8 mA through their PMOS to vdd, the followers' sinks keep 12 mA and the
+       detector ports' self-biased limiters about 12.7 mA: 32.9 mA at tt, 24.3 mA at slow and 43.1 mA at fast,
+       more than the running array at tt and fast. With ibias removed the ports still draw 11 mA.
+     - standby saves nothing; mission power carries 20 mW of test circuitry
+     - Three modes: in standby (en low) only the tails' parked current and the bias flow, the followers'
+       sinks and every detector port are off; the ports, mixers and mux draw only in test; with ibias removed
+       everything is off.
+     - `standby` at every corner (standby current against the tails plus 1 mA, off current at most 10 uA);
+       `startup` at slow from en.
+   * - D2
+     - The varactors' gates sit on the tank (centre tap at vdd) with their channels on vtune or a detune line,
+       so with a line at 0 V the oxide sees 2.2 V at tt and 2.38 to 2.5 V at fast every cycle.
+     - oxide wear and varactor drift, at the tune end that row 3 needs
+     - Varactors coupled to the tank through MIM capacitors, gates biased near vdd - 0.5 V, tune and detune
+       ranges re-centred; no thin-oxide device above 1.98 V.
+     - `stress` at every corner with the tune and detune lines at 0 V and at vdd (largest \|Vgs\|, \|Vgd\|,
+       \|Vds\| of any device of the element).
+   * - D3
+     - Each follower drives two detector ports of about 425 ohm, so its 1.5 mA sink clips the output near
+       0.235 V a side and slews on the falling edge, which makes the even harmonic and the amplitude-dependent
+       port delay of the production-test error.
+     - production test; half the output level stated to users
+     - Not yet: a port filter of about three times the impedance, or the ports' own small followers (the
+       readout's redesign).
+     - Open: follower amplitude and slew at every corner, `pd_law_array`, `prodtest` (readout redesign).
+   * - D4
+     - The coupling resistors are res_high_po 3 um wide, which the kit's generator cannot draw; at 2.85 um the
+       same length is 5% more resistance and the fast corner's 2.05% locking range becomes about 1.95%. The
+       bias filter resistor and the mixer's dividers are 1 um wide.
+     - row 1 with the extracted core, and the locking range
+     - Every res_high_po at a drawable width (0.35, 0.69, 1.41, 2.85 or 5.73 um), its length re-solved.
+     - `lockrange` at every corner; LVS of the drawn core (not drawn yet).
+   * - Z1
+     - At zero outer detune the array does not settle in phase: `tune` at tt prints steps of -15.3, -23.7 and
+       -18.8 degrees with vtune at 1.8 V, at slow -9.6, -13.0 and -8.6 with vtune at 0 V, and the mirror
+       image with the start-up kick mirrored. The in-phase state has lost its stability and start-up noise
+       picks one of two steered states.
+     - the beam points 15 to 24 degrees a step off broadside with no command; rows 2 and 5 read from a wrong
+       zero
+     - Find the mechanism and make the in-phase state the only stable one at every corner and tune level.
+     - `tune` prints the zero-detune steps at vtune 0, 0.9 and 1.8 V from the bench's kick and from the kick
+       mirrored (row zero_detune, at most 1 degree).
+   * - M1
+     - With the ports at 10 uA outside test, each A port's coupling node (98 kohm onto 7.25 pF) collapses;
+       when test turns on the limiter input is still 0.56 to 0.64 V off its trip point at the end of the
+       200 ns lock wait.
+     - production test and the function rows, once test is switched
+     - Not yet: about 5.5 kohm (45 ns), or bias networks kept alive outside test within the 10 uA (the
+       readout's redesign).
+     - Open: `system` reads with test turned on at the start of each sequence (readout redesign).
+   * - M2
+     - With the varactor gates at mid-supply the detune varactor's C-V midpoint falls near 0.2 V of line at
+       slow, so re-centred lines can swing only +-0.2 V: 2.38% of reach against 2.63% of locking range.
+     - steering and the locking range at slow
+     - Gates at about vdd - 0.5 V, vdetc near vdd - 1.18 V with about 0.45 V of span each way.
+     - `vco_tune` reach each way at every corner; `lockrange` sees an unlocked state.
+   * - M3
+     - `system` and `prodtest` run in test mode, so holding the ports still elsewhere saves little: at 8 to
+       12 CPU-minutes an array microsecond those two alone cost over 220 CPU-minutes.
+     - CI time
+     - The budget falls in steps (200, then 150 with a readout of fewer devices and edges); the maximum
+       step as large as the step check allows; the production-test search runs with the ports still.
+     - CPU per bench in the README, and the CI run's CPU-minutes.
+   * - M4
+     - Bias resistors of 5 to 50 kohm on the varactor gates put their noise across the varactors and add
+       -118 to -122 dBc/Hz to the array at 1 MHz, the whole noise budget.
+     - noise margin; the stretch row
+     - At least 0.5 Mohm per gate node, carried as its own term in the model; every poly resistor's noise
+       checked in `.noise`.
+     - `model` noise terms (model not built yet).
+   * - V1
+     - ibias returned after off with en high and vtune at 0 V: with no bias current vg and every varactor gate
+       node sit at vdd; when ibias returns vg falls at once but the gate nodes follow only through 0.54 Mohm onto
+       about 11.8 pF (a mode of about 17 us for the eight nodes on vg). The main varactor's peak \|Vgs\| at fast
+       is 2.31 V 2 us after the return and above 1.98 V for about 14 us; the carrier sits 5 to 8 MHz off for
+       about 60 us. No bench returns ibias with en high.
+     - ratings, in a transient at tt and fast; an unstated settling time after off
+     - Not yet: keep the tails parked until the gate nodes have settled (a settle switch across each gate
+       resistor for about 1 us after the clamp releases, or a bias-good delay on the internal enable), and
+       state the settling time in the datasheet.
+     - Open: `standby` or `stress` with ibias returned while en is high, printing the largest varactor \|Vgs\|
+       over 20 us and the frequency 1, 10 and 100 us after it (not built).
+   * - V2
+     - vg is shared by all eight gate nodes, so its noise is common to the four elements and 1/N does not
+       reduce it. `.noise` of the bias cell with its gate loads gives 98 nV/rtHz on vg at 1 MHz at tt, mostly
+       the flicker and channel noise of the 0.5/1.3 um device that sets it, and 2.4 nV/rtHz on each gate node
+       after the gate filter. vg sits under the main varactor too, so its gain is 0.5 to 0.8 GHz/V rather than
+       the 110 ppm/mV of the detune share: -121 to -117 dBc/Hz from this term alone.
+     - noise (row 6 margin, the stretch row)
+     - Not yet: about 100 times the area for that device at the same W/L, about 20 pF on vg, and K_vg taken as
+       K_tune + K_det in the model.
+     - Open: the model's vg term at every corner and both tune ends; a `.noise` deck of the bias cell with its
+       gate loads (model not built).
+   * - V3
+     - Each 1.41 x 1.41 um tap resistor is 603 ohm in the kit's model, 3.16 nV/rtHz, unfiltered at 1 MHz
+       (the 5.4 pF bypass puts the pole at 49 MHz). With K_tune 530 and K_det 273 MHz/V at vtune 0.5 V it gives
+       -118 dBc/Hz per element and -124 for the array; the plan carries no such term.
+     - noise margin
+     - Not yet: 5.73 x 1.41 um tap resistors (about 153 ohm, 6 dB less noise, still 25:1 against the bypass
+       at twice the carrier), with the zero-detune steps at vtune 0 V checked again.
+     - Open: the model's tap-resistor term (model not built); `tune` at vtune 0 V after the change.
+   * - V4
+     - test_en raised together with start at slow: the ports' trip replica charges about 22 pF through the
+       5.4 kohm returns, and the A port's limiter input is still 69 mV below its trip point 200 ns after test
+       turns on (44 mV at tt) against 18 mV for a 2% duty; the first read is taken about 300 ns after start.
+       Every bench raises test_en at 1 ns, so none sees it.
+     - production test at slow, for a tester that raises test_en with start
+     - Not yet: a stiffer trip replica in test, or a precharge of the trip node; otherwise a stated test_en lead
+       of at least 1 us (the readout's redesign).
+     - Open: a port pair with test_en rising at t0, offset and duty at t0 + 300 ns at slow and tt; `system`
+       with test_en raised at the first start (not built).
+
