@@ -282,3 +282,14 @@ The production test at tt for 30 degrees (signoff sim, schematic) found its detu
 and -28.0 degrees at 70 mV, test off), but its 1.72 us read sequence in test mode ran past the search's
 3000 s limit on a machine shared with other runs, where the same-length `system` run took 53.7 CPU-minutes.
 No production-test figure came from this run.
+
+## Test-mode runs cost more than the budget allows (open)
+The runs that read the detectors (`system` and the production test's read sequence, 1.72 us each) cost about
+52 CPU-minutes each at tt on this machine, where the same deck of the first circuit costs about 35, and they
+are twelve of the CI run's runs. Short runs of the system deck (the first 120 ns at tt, schematic, decks
+outside the repository) took 222 CPU-s for the first circuit and 309 CPU-s for the changed design; leaving the
+spare ports unpowered in test took it to 275 CPU-s, which is now in the design. None of these moved it by more
+than 15%: the line segments' inductance shrunk to 1 pH (263 CPU-s), the ports fed from vdd without their header
+(298), the ports' 100 kohm returns instead of 5.4 kohm (290), reltol 2e-3 (277), trtol 20 (323), Gear
+integration (409), and 40 fF on every line node (379). The time step in these runs is set by the limiters' edges
+(about 7.6 ps on average), so the saving has to come from a readout with fewer devices and edges.
