@@ -6,8 +6,9 @@ S {}
 E {}
 T {tank: the inductor sits outside, across tp and tn} -160 -640 0 0 0.3 0.3 {}
 T {fixed tank MIM, sets the band: 2.29 to 2.64 GHz at tt} -150 -440 0 0 0.2 0.2 {}
-T {coupling halves, 295 ohm each at tt
-2.85 um is a width the generator draws} -520 -560 0 0 0.2 0.2 {}
+T {coupling halves, 200 ohm each at tt
+2.85 um is a width the generator draws,
+0.5 um its shortest length: widest lock} -520 -560 0 0 0.2 0.2 {}
 T {cross-coupled pair
 100/0.15, nf=20: minimum length for fT,
 width for a loop gain of about 3 at slow} -150 -180 0 0 0.2 0.2 {}
@@ -199,28 +200,28 @@ spiceprefix=X
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 3 0 {name=CF model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -280 -480 1 0 {name=RC0
 W=2.85
-L=1.325
+L=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -280 -500 3 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -280 -420 1 0 {name=RC2
 W=2.85
-L=1.325
+L=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -280 -440 3 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 -480 3 0 {name=RC1
 W=2.85
-L=1.325
+L=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 280 -460 1 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 -420 3 0 {name=RC3
 W=2.85
-L=1.325
+L=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
