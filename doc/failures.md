@@ -282,3 +282,17 @@ The production test at tt for 30 degrees (signoff sim, schematic) found its detu
 and -28.0 degrees at 70 mV, test off), but its 1.72 us read sequence in test mode ran past the search's
 3000 s limit on a machine shared with other runs, where the same-length `system` run took 53.7 CPU-minutes.
 No production-test figure came from this run.
+
+## Locking range below 2% with 295 ohm coupling halves
+The lock-range bench at fast on the merged array (coupling halves of 2.85/1.325 um, 295 ohm each at tt) held
+all four locked up to the coarse level of 1.6% and lost lock at 1.9% (lockrange at fast, schematic, signoff sim,
+commit 3a26d2a). The fine stair was stopped, so the run gave no figure. The cross capacitors used to cancel a
+leading coupling phase, and without them only the in-phase part dw_L cos(Phi) of the coupling holds the
+array (review finding C5). Halves of 2.85/0.7 um (223 ohm at tt, a copy of that commit with only L changed) gave
+2.20% at fast with an unlocked state at 2.255%, but at the crossing (ss, res and cap high, 1.62 V, 85 C) they
+still held only up to 1.6% and lost lock at 1.9% (coarse stair only, stopped). The halves are now 2.85/0.5 um,
+the generator's shortest length (200 ohm at tt), which gives 2.097% at the crossing with an unlocked state at
+2.150% (lockrange through the crossings configuration, schematic, commit cc52137), and 2.369% at fast with
+an unlocked state at 2.428% (lockrange at fast, same commit). The margin at the crossing
+is only 0.1%, and the head resistance is now more than half of each half, so a shorter body can't widen the
+range further. More range would have to come from the coupling phase itself.
