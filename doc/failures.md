@@ -296,3 +296,17 @@ the generator's shortest length (200 ohm at tt), which gives 2.097% at the cross
 an unlocked state at 2.428% (lockrange at fast, same commit). The margin at the crossing
 is only 0.1%, and the head resistance is now more than half of each half, so a shorter body can't widen the
 range further. More range would have to come from the coupling phase itself.
+
+## Locking range just under 2% at tt with 200 ohm halves (open)
+With the 2.85/0.5 um halves the lock-range bench at tt held all four locked at 1.996% and lost lock at 2.046%
+(lockrange at tt, schematic, signoff sim, commit cc52137), against 2.369% at fast and 2.097% at the crossing,
+so tt and not fast is now the smallest sign-off corner. The halves are at the generator's shortest length,
+so this row needs the coupling phase mended (review finding C5) or a second path per half, and the
+slow corner has not been run.
+
+## Steering reach set by the stair with 200 ohm halves (open)
+At fast the steer bench reached 31.65 degrees (31.89 on the plus side) with all four outputs locked at its last
+level of 0.16 V of outer detune, and the zero state in phase (-0.004 to 0.007 degrees); the amplitude spread was
+3.62% (steer at fast, schematic, signoff sim, commit cc52137). The wider locking range needs more detune for each
+degree, and with 295 ohm halves the same bench reached 41.25 degrees. The array is still locked at the stair's
+end, so the row needs a stair that reaches further before it says anything about the design.
