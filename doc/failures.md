@@ -293,3 +293,31 @@ than 15%: the line segments' inductance shrunk to 1 pH (263 CPU-s), the ports fe
 (298), the ports' 100 kohm returns instead of 5.4 kohm (290), reltol 2e-3 (277), trtol 20 (323), Gear
 integration (409), and 40 fF on every line node (379). The time step in these runs is set by the limiters' edges
 (about 7.6 ps on average), so the saving has to come from a readout with fewer devices and edges.
+
+## Locking range below 2% with 295 ohm coupling halves
+The lock-range bench at fast on the merged array (coupling halves of 2.85/1.325 um, 295 ohm each at tt) held
+all four locked up to the coarse level of 1.6% and lost lock at 1.9% (lockrange at fast, schematic, signoff sim,
+commit 3a26d2a). The fine stair was stopped, so the run gave no figure. The cross capacitors used to cancel a
+leading coupling phase, and without them only the in-phase part dw_L cos(Phi) of the coupling holds the
+array (review finding C5). Halves of 2.85/0.7 um (223 ohm at tt, a copy of that commit with only L changed) gave
+2.20% at fast with an unlocked state at 2.255%, but at the crossing (ss, res and cap high, 1.62 V, 85 C) they
+still held only up to 1.6% and lost lock at 1.9% (coarse stair only, stopped). The halves are now 2.85/0.5 um,
+the generator's shortest length (200 ohm at tt), which gives 2.097% at the crossing with an unlocked state at
+2.150% (lockrange through the crossings configuration, schematic, commit cc52137), and 2.369% at fast with
+an unlocked state at 2.428% (lockrange at fast, same commit). The margin at the crossing
+is only 0.1%, and the head resistance is now more than half of each half, so a shorter body can't widen the
+range further. More range would have to come from the coupling phase itself.
+
+## Locking range just under 2% at tt with 200 ohm halves (open)
+With the 2.85/0.5 um halves the lock-range bench at tt held all four locked at 1.996% and lost lock at 2.046%
+(lockrange at tt, schematic, signoff sim, commit cc52137), against 2.369% at fast and 2.097% at the crossing,
+so tt and not fast is now the smallest sign-off corner. The halves are at the generator's shortest length,
+so this row needs the coupling phase mended (review finding C5) or a second path per half, and the
+slow corner has not been run.
+
+## Steering reach set by the stair with 200 ohm halves (open)
+At fast the steer bench reached 31.65 degrees (31.89 on the plus side) with all four outputs locked at its last
+level of 0.16 V of outer detune, and the zero state in phase (-0.004 to 0.007 degrees); the amplitude spread was
+3.62% (steer at fast, schematic, signoff sim, commit cc52137). The wider locking range needs more detune for each
+degree, and with 295 ohm halves the same bench reached 41.25 degrees. The array is still locked at the stair's
+end, so the row needs a stair that reaches further before it says anything about the design.
