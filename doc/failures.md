@@ -188,15 +188,16 @@ from 1.27 to 1.9% at once, where the bench climbs in smaller steps, so the lock-
 the figure; it was not run on this netlist. The earlier lock-range figures (2.05% at fast) were taken with the
 cross capacitors and the first core.
 
-## Array leaves the in-phase state at the top of the tune range (open)
+## Array leaves the in-phase state at the top of the tune range
 With the varactors coupled to the tank through MIM, the tune bench reads the array unlocked at vtune 1.8 V at
 tt and slow, while the frequency holds (2.635 GHz at tt). At tt the three steps grow from -0.2 degrees at
 200 ns to -5.9, -8.9 and -6.7 degrees at 320 ns, all four outputs staying on one frequency. At vtune 0 V, and at
 fast at both ends, the steps stay within 0.3 degrees. This is review finding Z1 with the new core: the in-phase
 state is unstable at the top of the band, and the array now leaves it slowly enough that it is still moving when
 the bench ends, where the first circuit had already settled into a steered state. The cause lies in the
-coupling network's phase against frequency, which is being tuned on this core (tune at tt, slow and fast,
-schematic, signoff sim, commit befd691).
+coupling network's phase against frequency (tune at tt, slow and fast, schematic, signoff sim, commit befd691).
+Taking the cross capacitors off the links mended it on this core (see "Array steered itself at zero outer
+detune"): every zero-detune step then stayed within 0.011 degrees at tt, slow and fast.
 
 ## Tail rail held up long after ibias is removed
 The first standby run left the tail rail at 0.197 V 5.6 us after ibias was removed (tt). The rail's 51 pF drains
@@ -321,3 +322,18 @@ level of 0.16 V of outer detune, and the zero state in phase (-0.004 to 0.007 de
 3.62% (steer at fast, schematic, signoff sim, commit cc52137). The wider locking range needs more detune for each
 degree, and with 295 ohm halves the same bench reached 41.25 degrees. The array is still locked at the stair's
 end, so the row needs a stair that reaches further before it says anything about the design.
+
+## Steering reach set by the coupling phase at tt (open)
+With the stair taken to 0.25 V, the array at tt still loses lock between 0.13 and 0.16 V of outer detune, at
+33.4 degrees (steer at tt, schematic, signoff sim, commit cc52137, stair to 0.16 V), well short of the 90
+degrees that a chain with a purely in-phase coupling would hold. The first circuit's cross capacitors cancelled
+a leading coupling phase of about 45 degrees, which puts the lock edge near 90 - 45 degrees; without them the
+lead is back. We think it comes from the varactors' amplitude-to-frequency conversion: the MIM-coupled core
+moves its frequency by -0.075 per unit dI/I at vtune 0.9 V (vco_tune, schematic), against -0.030 for the first
+circuit, and a resistive link lowers an element's amplitude by (1 - cos) of the phase difference, which that
+conversion turns into a frequency shift, the cos term of a coupling phase. Three attempts are recorded: the
+first core with its cross capacitors (45.3 degrees at tt, but Z1), the MIM-coupled core with 295 ohm halves
+(39.06 at tt, 38.43 at slow, 41.25 at fast), and with 200 ohm halves (33.4 at tt, 31.65 at fast with the
+stair's end still locked). The next attempt is on the core: a varactor bias point where the conversion is small
+at the benches' common tune, or a lag on the links that does not turn phase into amplitude.
+
