@@ -41,81 +41,85 @@ SystemVerilog test sequencer.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in the CI run at commit 97b6b72
-(`.ci/run` on a clean clone, `signoff run`), on the bench named, at the corner given; the model is not built
-yet. `signoff/pending` lists what is not met.
+The design changed in this round (varactors behind MIM coupling capacitors with a shared gate bias, links
+without cross capacitors, a resistor and bypass at every varactor tap, 200 ohm coupling halves, a test-mode
+switch, standby and off), so the figures of the CI run at 97b6b72 no longer describe it. Every figure below
+comes from the schematic (no layout is drawn yet) in a design run of the bench named (`signoff sim ...
+--schematic`, one corner at a time), at the commit given; the model is not built yet. `signoff/pending` lists
+what is not met, with its best figure.
 
-| figure | limit | tt | slow | fast | bench |
+| figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
-| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg | 45.3 | 43.8 | 42.4 | `steer` |
-| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 5.77 | | | `uniform` |
-| mean step of the uniform run, 16 samples | 27 to 33 deg | 28.5 to 30.5 | | | `uniform` |
-| locked frequency at vtune 0 V | at most 2.40 GHz | 2.309 | 2.255 | 2.358 | `tune` |
-| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.642 | 2.542 | 2.705 | `tune` |
-| start-up to 90% amplitude, worst element and seed case | at most 50 ns | | 7.4 | | `startup` |
-| final differential amplitude, smallest element | at least 0.6 V | | 0.790 | | `startup` |
-| enable to lock, worse of independent and inverted seeds | at most 200 ns | | 105 | | `startup` |
-| bias rail step at enable | at most 0.35% (plan) | | 0.165 | | `startup` |
-| locking range, largest symmetric free-running detune held locked | at least 2% | 2.15 | 2.63 | 2.05 | `lockrange` |
-| first unlocked stair level above it | within 5% above | 2.20 | 2.69 | 2.10 | `lockrange` |
-| production-test read error, worst of the 20, 30 and 40 deg targets | at most 5 deg (not met) | 9.83 | 9.47 | 8.48 | `prodtest` |
-| the same at the 30 deg target | at most 5 deg (not met) | 8.04 | 7.46 | 6.67 | `prodtest` |
-| production-test steps against their target, worst of the three targets | at most 2 deg (not met) | 3.72 | 7.62 | 3.36 | `prodtest` |
-| the same at the 30 deg target | at most 2 deg (not met) | 2.27 | 7.56 | 2.55 | `prodtest` |
-| supply power, locked and steered | at most 72 mW (tt) | 56.6 | 42.3 | 74.4 | `system` |
-| outputs locked with the sequencer completing (function) | 4 | 4 | 4 | 4 | `system` |
-| sequencer testbench failures, checks, unknowns after reset | 0, at least 1, 0 | 0, 693, 0 | | | `seq` |
+| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 33.4 | | 31.65 | `steer`, cc52137 (stair to 0.16 V) |
+| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.010 | 0.007 | 0.011 | `tune`, 7fe0676 (295 ohm halves) |
+| locked frequency at vtune 0 V | at most 2.40 GHz | 2.280 | 2.225 | 2.330 | `tune`, 7fe0676 |
+| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.625 | 2.541 | 2.695 | `tune`, 7fe0676 |
+| locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt) | 1.996 | | 2.369 | `lockrange`, cc52137 |
+| first unlocked stair level above it | within 5% above | 2.046 | | 2.428 | `lockrange`, cc52137 |
+| start-up to 90% amplitude, smallest amplitude, lock | 50 ns, 0.6 V, 200 ns | | 10.3, 0.858, 115 | | `startup`, 4e0be63 (vg made in each core, 295 ohm halves) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, lines at both ends | at most 1.98 V (own, not met) | 1.894 | 1.700 | 2.034 | `stress`, fde6b85 (the detector's B port latch at fast) |
+| standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 0b006ee (fast at e9fd05f) |
+| current with ibias removed | at most 10 uA (own) | 0.047 | 0.037 | 0.596 | `standby`, as above |
+| supply power, locked and steered | at most 72 mW (tt) | 55.7 | | | `system`, 21988cb (first core, test mode) |
 
-In the system run at tt the outputs steered to -28.7, -32.3 and -28.3 degrees at +0.07 V of outer detune and
-to the mirror image at -0.07 V, at 2.408 GHz, with every read of the sequencer within 0.019% of its detector.
-In the production test at tt the detector read the 30 degree steps as 24.7, 28.9 and 26.0 degrees one way and
-20.2, 25.2 and 22.5 the other; the causes found so far are in `doc/failures.md`. At slow the middle step runs
-about 7 degrees above the outer two (review finding C1), so the production-test steps miss their target there.
+At the locking-range crossing (ss, 1.62 V, 85 C, res and cap high) the array held 2.097% with an unlocked
+state at 2.150% (`lockrange` through `benches/crossings.toml`, cc52137). At 30 degrees with no mismatch and
+295 ohm halves the three steps agreed within 2.08 degrees at tt (-29.58, -30.36, -31.66 at 0.08 V of outer
+detune), 1.65 at slow and 0.92 at fast (diagnostic steady runs of the array, schematic, commit 2f30a7a). The
+production-test rows are still open; their causes are in `doc/failures.md`. Review findings V1 to V4 (the
+shared gate bias after off, the noise of vg and of the tap resistors, and the ports' lead after test_en) are in
+`doc/design_review.rst` and stand in the pending list.
+
+The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (the first core with its
+cross capacitors and the test switch, commit 21988cb; the outer detune of 0.07 V gave about 30 degrees there):
+
+```
+state    out1     out2     out3     out4     f (GHz)   locked
+zero       0.00    -0.00    -0.00    -0.00     2.3959     4/4
+plus       0.00   -28.48   -60.41   -88.39     2.4075     4/4
+minus      0.00    27.97    59.86    88.33     2.4074     4/4
+
+read  state  channel  tp (V)    detector (V)  error (%)
+1     zero   PD12     0.17691   0.17693       0.0084
+...
+supply power 55.71 mW, from the first start to the end of the run
+```
+
+It took 3222 CPU-seconds (54 minutes) on one core of the design machine.
 
 The array benches run with a 12 ps maximum time step. Halving it to 6 ps moved no step by more than 0.145
-degrees and the frequency by 0.197% (`stepcheck` at tt, schematic, test off, at 0.1 V of outer detune: steps
--34.2, -38.0 and -35.2 degrees at 2.406 GHz). A 16 ps step moved them by 0.24 degrees and 0.35% against 8 ps,
-too much. Note that trapezoidal integration reads an oscillator slightly slow, so the frequencies printed are
-about 0.2% below those of a fine step.
+degrees and the frequency by 0.197% (`stepcheck` at tt, schematic, test off, at 0.1 V of outer detune, commit
+7e1ee46). A 16 ps step moved them by 0.24 degrees and 0.35% against 8 ps, too much. Trapezoidal integration
+reads an oscillator slightly slow, so the frequencies printed are about 0.2% below those of a fine step.
 
-Outside test (en high, test_en low) the four test switches, eight detector ports, four mixers and the mux draw
-0.0015 uA at tt, 0.26 uA at fast and 0.00005 uA at slow, and 11.7, 19.3 and 7.7 mA in test (`port_off`,
-schematic, with follower-like drive). Turning test on moved the steps at 70 mV of outer detune by at most 0.07
+Outside test (en high, test_en low) the test switches, detector ports, mixers and mux draw 0.0015 uA at tt,
+0.26 uA at fast and 0.00005 uA at slow, and 11.7, 19.3 and 7.7 mA in test (`port_off`, schematic, commit
+00ccaf2, one switch per element). Turning test on moved the steps at 70 mV of outer detune by at most 0.07
 degrees (a production-test trial with test off against `system` in test mode, tt, schematic).
 
 ## Simulation cost
 
-The CI run at 97b6b72 on a clean clone (`.ci/run`, 8 cores, signoff's default parallel runs) took 2991 s of
-wall time and 345.6 CPU-minutes of user time and 2.2 of system time (the job's children, as the shell's
-`times` at the end of `.ci/run` gives them). Its run folders give each run's wall time, which with at most
-eight runs on eight cores is close to its CPU time. The budget is 200 CPU-minutes and 30 minutes of wall time.
+The CI run at 97b6b72 took 2991 s of wall time and 345.6 CPU-minutes on the machine of that run. On this
+machine the same decks cost about twice as much CPU time (`tune` at tt: 4.3 CPU-minutes against 2.3), and the
+changed design more again in test mode. The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores,
+and it is not met (pending row ci_cost). CPU times per run at tt on the design machine (user plus system,
+`/usr/bin/time` around `signoff sim`, schematic, shared with other simulations):
 
-Since that run, every bench that does not read the detectors runs with test off, so the eight ports' limiters
-no longer toggle, and the maximum time step is 12 ps instead of 8. The CPU times below (user plus system,
-`/usr/bin/time` around `signoff sim`, tt, schematic) were measured on a design machine shared with other
-simulations, where the same decks before these changes ran 2.3 (`tune`) and 2.5 (`steer`) times slower than
-in CI.
+| bench | runs per CI | CPU per run |
+|---|---|---|
+| `prodtest`, search trials with test off, then a 1.72 us read sequence in test mode | 9 | about 4 min a trial, then about 50 min |
+| `system`, 1.72 us in test mode | 3 | 53.7 min (first core) |
+| `lockrange`, one element, then two stairs | 3 | about 30 min |
+| `steer`, 1.28 us with test off | 3 | about 18 min |
+| `tune`, two runs of 420 ns | 3 | about 19 min at 8 ps, less at 12 ps |
+| `uniform` | 16 mismatch samples at tt | 3.8 min a trial |
+| `startup` | 1 (slow) | 12.6 min |
+| `stress`, `standby` | 3 each | about 1 to 5 min |
 
-| bench | runs per CI | CI at 97b6b72, per run | before, design machine | after, design machine |
-|---|---|---|---|---|
-| `prodtest` | 9 (three targets at each corner) | 17 to 26 min | | trial 4 min; read sequence over 50 min (timed out) |
-| `system`, 1.72 us in test mode | 3 | 16.2, 13.2, 20.1 min | | 53.7 min |
-| `lockrange`, two stairs of up to 1.1 us | 3 | 16 min | | not run |
-| `startup` | 1 (slow) | 6.7 min | | not measured |
-| `steer`, 900 ns, then 1.1 us | 3 | 6 min | 15.3 min | 15.4 min |
-| `tune`, 320 ns | 3 | 2.3 min | 5.2 min | 4.4 min |
-| `uniform` | 16 mismatch samples at tt | about 2 min | | not measured |
-
-With test off and the 12 ps step, `tune` costs 16% less and `steer` 18% less per simulated nanosecond (its
-stair is 22% longer, because each level now settles for 40 ns before its window). These benches were about
-110 of the 345.6 CPU-minutes, so they save about 15 to 20. The test-mode runs (`system` and the production test's
-read sequences) were about 240 of them, and test off does not reach them: the ports' edges, not the maximum
-step, set their time step (227 thousand points in 1.72 us, 7.6 ps on average). Scaled by 2.4 from the design
-machine to CI, `system` at tt would take about 22 minutes, so the whole CI run is estimated at 330 to 380
-CPU-minutes, well above the 200 budget. The next saving has to come from the test-mode runs, for example by
-leaving the two spare ports (element 1's A port and element 4's B port) unpowered in test, which removes a
-quarter of the limiter edges; their load on the followers is then that of a port outside test, which moved
-the steps by at most 0.07 degrees.
+The test-mode runs set the cost: the limiters' edges, not the maximum step, set their time step (227 thousand
+points in 1.72 us). What was tried to cheapen them is in `doc/failures.md`. The spare ports (element 1's A and
+element 4's B) are unpowered in test, which took 11% off a short system run. The rest has to come from a
+readout with fewer devices and edges.
 
 ## Commands
 
@@ -139,7 +143,7 @@ what is not met or not built yet, each with its reason.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (vco_core, vco_buf, bias, pd_port_a, pd_port_b, pd_mix, tmux), and the scripts that write the generated ones |
+| `xschem/` | leaf cells: vco_core, vco_buf, bias and test_switch drawn by hand; pd_port_a, pd_port_b, pd_mix and tmux written by the scripts beside them |
 | `spice/` | the inductor model, the element and the top level, and the sequencer's co-simulation wrapper |
 | `rtl/` | the test sequencer |
 | `benches/` | the array benches, the block benches and their sources |
