@@ -198,16 +198,17 @@ not been run at the corner that matters; the pending list carries those items.
      - Three modes: in standby (en low) only the tails' parked current and the bias flow, the followers'
        sinks and every detector port are off; the ports, mixers and mux draw only in test; with ibias removed
        everything is off.
-     - `standby` at every corner (standby current against the tails plus 1 mA, off current at most 10 uA);
-       `startup` at slow from en.
+     - `standby` at every corner: margin 0.840, 0.847 and 0.834 mA and 0.047, 0.037 and 0.596 uA off at tt,
+       slow and fast (schematic, commits 0b006ee and e9fd05f); `startup` at slow from en (4e0be63).
    * - D2
      - The varactors' gates sit on the tank (centre tap at vdd) with their channels on vtune or a detune line,
        so with a line at 0 V the oxide sees 2.2 V at tt and 2.38 to 2.5 V at fast every cycle.
      - oxide wear and varactor drift, at the tune end that row 3 needs
      - Varactors coupled to the tank through MIM capacitors, gates biased near vdd - 0.5 V, tune and detune
        ranges re-centred; no thin-oxide device above 1.98 V.
-     - `stress` at every corner with the tune and detune lines at 0 V and at vdd (largest \|Vgs\|, \|Vgd\|,
-       \|Vds\| of any device of the element).
+     - `stress` at every corner with the tune and detune lines at 0 V and at vdd: the core's largest is 1.977 V
+       at fast; open for the detector's B port latch at 2.034 V at fast (fde6b85), which the readout's redesign
+       takes.
    * - D3
      - Each follower drives two detector ports of about 425 ohm, so its 1.5 mA sink clips the output near
        0.235 V a side and slews on the falling edge, which makes the even harmonic and the amplitude-dependent
@@ -222,7 +223,8 @@ not been run at the corner that matters; the pending list carries those items.
        bias filter resistor and the mixer's dividers are 1 um wide.
      - row 1 with the extracted core, and the locking range
      - Every res_high_po at a drawable width (0.35, 0.69, 1.41, 2.85 or 5.73 um), its length re-solved.
-     - `lockrange` at every corner; LVS of the drawn core (not drawn yet).
+     - `lockrange` at every corner (the coupling halves are 2.85 um wide and now 0.5 um long, 1.996% at tt,
+       open); LVS of the drawn core (not drawn yet).
    * - Z1
      - At zero outer detune the array does not settle in phase: `tune` at tt prints steps of -15.3, -23.7 and
        -18.8 degrees with vtune at 1.8 V, at slow -9.6, -13.0 and -8.6 with vtune at 0 V, and the mirror
@@ -230,9 +232,14 @@ not been run at the corner that matters; the pending list carries those items.
        picks one of two steered states.
      - the beam points 15 to 24 degrees a step off broadside with no command; rows 2 and 5 read from a wrong
        zero
-     - Find the mechanism and make the in-phase state the only stable one at every corner and tune level.
+     - The lagging cross capacitors were the cause: a lagging link turns a phase difference into an amplitude
+       difference, and at high tune the varactors turn amplitude into frequency (df/f per dA/A of -0.042 at
+       vtune 1.8 V against -0.0007 at 0.9 V). With them taken off (two 98 fF MIMs across each tank keep the
+       band) the in-phase state is the only one seen; a resistor at every varactor tap removes a 5 degree bow
+       that the line floorplan added.
      - `tune` prints the zero-detune steps at vtune 0, 0.9 and 1.8 V from the bench's kick and from the kick
-       mirrored (row zero_detune, at most 1 degree).
+       mirrored (row zero_detune, at most 1 degree): 0.010, 0.007 and 0.011 degrees at tt, slow and fast
+       (schematic, 7fe0676).
    * - M1
      - With the ports at 10 uA outside test, each A port's coupling node (98 kohm onto 7.25 pF) collapses;
        when test turns on the limiter input is still 0.56 to 0.64 V off its trip point at the end of the
@@ -246,14 +253,16 @@ not been run at the corner that matters; the pending list carries those items.
        slow, so re-centred lines can swing only +-0.2 V: 2.38% of reach against 2.63% of locking range.
      - steering and the locking range at slow
      - Gates at about vdd - 0.5 V, vdetc near vdd - 1.18 V with about 0.45 V of span each way.
-     - `vco_tune` reach each way at every corner; `lockrange` sees an unlocked state.
+     - `vco_tune` reach each way at every corner (4.2 to 5.1% at vdetc -+ 0.45 V with the gates at about
+       vdd - 0.6 V); `lockrange` sees an unlocked state at tt, fast and the crossing.
    * - M3
      - `system` and `prodtest` run in test mode, so holding the ports still elsewhere saves little: at 8 to
        12 CPU-minutes an array microsecond those two alone cost over 220 CPU-minutes.
      - CI time
      - The budget falls in steps (200, then 150 with a readout of fewer devices and edges); the maximum
        step as large as the step check allows; the production-test search runs with the ports still.
-     - CPU per bench in the README, and the CI run's CPU-minutes.
+     - CPU per bench in the README. Open: the twelve test-mode runs still cost about 52 CPU-minutes each at
+       tt, set by the limiters' edges (pending row ci_cost).
    * - M4
      - Bias resistors of 5 to 50 kohm on the varactor gates put their noise across the varactors and add
        -118 to -122 dBc/Hz to the array at 1 MHz, the whole noise budget.
