@@ -158,7 +158,9 @@ not been run at the corner that matters; the pending list carries those items.
        production test wants every pair within 2 degrees of its target, and the uniform budget adds 3 degrees of
        mismatch to this, 7 against 6. York's chain says the middle step wants ksplit near -0.22 at 30 degrees.
      - breaks production-test target and uniform margin
-     - Not yet: ksplit to be set from the model at 30 degrees and checked at 20 and 40.
+     - ksplit = -0.05 with purely resistive links: at 30 degrees with no mismatch the steps agree within 2.08,
+       1.65 and 0.92 degrees at tt, slow and fast (diagnostic steady runs, 295 ohm halves, 2f30a7a); the end
+       steps' difference changes sign from tt to slow, so it is left open.
      - `uniform` (16 samples) and `prodtest` miss at 20, 30, 40; the model case at 30 degrees (not built).
        Open: in the CI run at 97b6b72 the production-test steps missed their target by 1.80 to 7.62 degrees;
        at slow the middle step ran about 7 degrees above the outer two (20 degrees: -22.0, -27.5, -20.8).
@@ -167,7 +169,8 @@ not been run at the corner that matters; the pending list carries those items.
        corners, so C_x R_c moves +27% at slow and -24% at fast. The residual coupling phase gives an end step
        difference of about 1.9 degrees at 30 degrees and 3.8 at 40 degrees at slow.
      - uniform and production-test target at slow and fast
-     - Not yet: a lagging network that tracks R_c, or a measured coupling phase per corner.
+     - The cross capacitors are gone (they also caused Z1), so nothing on the links moves with R C; the lead
+       they cancelled is back and sets the steering reach and the locking range (see C5), open.
      - `steer` at slow and fast (run before this review), the model's coupling phase per corner (not built).
    * - C3
      - "Every element sees the same load" holds only for the MIMs: link wiring loads the inner tanks alone, and
@@ -175,20 +178,23 @@ not been run at the corner that matters; the pending list carries those items.
        which V0 then carries into the production-test read. The MIMs' plate order also puts a bottom-plate
        gradient along the array.
      - uniform and production test, in layout
-     - Not yet: dummy link runs on the end elements, split cross capacitors with swapped plates, and
-       floorplan wire loads in the top level.
+     - Floorplan wire loads in the top level: 15 fF a side for every link run and half runs on the free side of
+       each end element; the cross capacitors, and so their plate gradient, are gone.
      - Array benches with floorplan wire loads, printing the zero-detune steps (not built).
    * - C4
      - One lumped 20 pF bypass per line at the top level: a shared line run of 100 to 300 um adds 3 to 12 ohm at
        twice the carrier, back to the 5 pF case that failed, so the early unlock would return in silicon.
      - steering, uniform, locking range in layout
-     - Not yet: a bypass at the varactor tap of every core, and line-segment inductance in the top level.
+     - 5.4 pF at every varactor tap, each tap reached through its own res_high_po, and 0.9 nH, 7 ohm line
+       segments per 300 um between the cores' taps.
      - `steer` with 0.3 nH line segments and one bypass against a distributed bypass (not built).
    * - C5
      - Cancelling the quadrature part leaves the in-phase coupling at dw_L cos(Phi): 1.84% at tt and 1.59% at the
        res-high-hot crossing on the plan's 2.6%, or 2.08% on the tt balance that was measured.
      - locking range
-     - Not yet: Rc lowered by cos(Phi) with C_x scaled with it, if `lockrange` shows the shortfall.
+     - Coupling halves shortened to the generator's 0.5 um (200 ohm at tt): 2.369% at fast and 2.097% at the
+       res-high-hot crossing, but 1.996% at tt, and the array loses lock near 33 degrees of steering at tt;
+       open, the coupling phase itself has to be mended.
      - `lockrange` at every corner and at the res-high-hot crossing (crossing not run yet).
    * - D1
      - With en low the tails park 8 mA through their PMOS to vdd, the followers' sinks keep 12 mA and the
