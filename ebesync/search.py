@@ -23,9 +23,9 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-# York guess before the first trial: outer detune (V) for 30 degrees at tt, scaled from the
-# steer run at tt (about 30 degrees at 0.07 V)
-DV30_GUESS = 0.07
+# York guess before the first trial: outer detune (V) for 30 degrees at each corner, read off the steer
+# stairs with the 200 ohm coupling halves (schematic); other corners start from tt's
+DV30_GUESS = {"tt": 0.117, "slow": 0.093, "fast": 0.150}
 TRIALS = 3
 
 # sign of the adjacent step that a positive outer detune (vdet1 up, vdet4 down) gives
@@ -113,7 +113,8 @@ def corrected(dv, measured_deg, target_deg):
 
 def find_detune(bench, target_deg, t_stop=240e-9):
     """Trials of the steady array until the mean step is within TOLERANCE_DEG of the target."""
-    dv = DV30_GUESS * math.sin(math.radians(target_deg)) / math.sin(math.radians(30))
+    guess = DV30_GUESS.get(os.environ.get("SIGNOFF_CORNER", ""), DV30_GUESS["tt"])
+    dv = guess * math.sin(math.radians(target_deg)) / math.sin(math.radians(30))
     signed = STEER_SIGN * target_deg
     lines, state = [], None
     for trial in range(1, TRIALS + 1):
