@@ -50,7 +50,7 @@ what is not met, with its best figure.
 
 | figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
-| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 33.4 | | 31.65 | `steer`, cc52137 (stair to 0.16 V) |
+| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 32.77 | 27.82 | 34.04 | `steer`, fb95d4e |
 | largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.010 | 0.007 | 0.011 | `tune`, 7fe0676 (295 ohm halves) |
 | locked frequency at vtune 0 V | at most 2.40 GHz | 2.280 | 2.225 | 2.330 | `tune`, 7fe0676 |
 | locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.625 | 2.541 | 2.695 | `tune`, 7fe0676 |

@@ -12,6 +12,11 @@ the floorplan: the line runs between the cores (about 0.9 nH per 300 um) would l
 The tap resistors keep the line's feed, which sits between the inner cores, from loading the inner taps more
 than the outer ones, because that bowed the zero-detune state by 5 degrees at vtune 0 V.
 
+## Coupling halves at the generator's shortest length
+Without the cross capacitors the links' leading coupling phase is no longer cancelled, and only the in-phase
+part of the coupling holds the array. The coupling halves are therefore 2.85/0.5 um, about 200 ohm each at tt
+(of which about 115 ohm are the contact heads), which is as short as Magic's generator draws them.
+
 ## No cross capacitors on the links
 The first cut had 98 fF MIMs from p of each element to n of the next, to cancel a leading coupling phase fitted
 from steered runs. They made the in-phase state unstable at zero detune at the top of the tune range (see the
@@ -51,6 +56,10 @@ tails' parked current and the bias flow. Once ibias is removed a clamp pulls the
 otherwise the rail's 51 pF drains only through the master in subthreshold.
 
 ## Test enable
+Each detector port has its own test switch, so the two spare ports (element 1's A port and element 4's B
+port) stay unpowered in test: nothing reads them, and their limiters' edges cost simulation time. Their load on
+the followers is then that of a port outside test.
+
 A `test_en` pin joins en in a small test switch per element (a NAND of the two, a 400/0.25 um PMOS header on
 the element's A and B ports with 5 pF on the ports' supply, and clamps that hold the ports' outputs at vss
 outside test). The ports' coupling nodes are biased through 5.4 kohm instead of 100 kohm, so they return to the

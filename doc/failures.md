@@ -324,8 +324,8 @@ degree, and with 295 ohm halves the same bench reached 41.25 degrees. The array 
 end, so the row needs a stair that reaches further before it says anything about the design.
 
 ## Steering reach set by the coupling phase at tt (open)
-With the stair taken to 0.25 V, the array at tt still loses lock between 0.13 and 0.16 V of outer detune, at
-33.4 degrees (steer at tt, schematic, signoff sim, commit cc52137, stair to 0.16 V), well short of the 90
+With the stair taken to 0.25 V the array loses lock between 0.13 and 0.17 V of outer detune: the reach is 32.77
+degrees at tt, 27.82 at slow and 34.04 at fast (steer, schematic, signoff sim, commit fb95d4e), well short of the 90
 degrees that a chain with a purely in-phase coupling would hold. The first circuit's cross capacitors cancelled
 a leading coupling phase of about 45 degrees, which puts the lock edge near 90 - 45 degrees; without them the
 lead is back. We think it comes from the varactors' amplitude-to-frequency conversion: the MIM-coupled core
