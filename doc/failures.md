@@ -316,12 +316,13 @@ so tt and not fast is now the smallest sign-off corner. The halves are at the ge
 so this row needs the coupling phase mended (review finding C5) or a second path per half, and the
 slow corner has not been run.
 
-## Steering reach set by the stair with 200 ohm halves (open)
+## Steering reach set by the stair with 200 ohm halves
 At fast the steer bench reached 31.65 degrees (31.89 on the plus side) with all four outputs locked at its last
 level of 0.16 V of outer detune, and the zero state in phase (-0.004 to 0.007 degrees); the amplitude spread was
 3.62% (steer at fast, schematic, signoff sim, commit cc52137). The wider locking range needs more detune for each
 degree, and with 295 ohm halves the same bench reached 41.25 degrees. The array is still locked at the stair's
-end, so the row needs a stair that reaches further before it says anything about the design.
+end, so the row needs a stair that reaches further before it says anything about the design. The stair now
+goes to 0.25 V, and the array itself sets the reach (next entry).
 
 ## Steering reach set by the coupling phase at tt (open)
 With the stair taken to 0.25 V the array loses lock between 0.13 and 0.17 V of outer detune: the reach is 32.77
