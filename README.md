@@ -54,8 +54,8 @@ what is not met, with its best figure.
 | largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.010 | 0.007 | 0.011 | `tune`, 7fe0676 (295 ohm halves) |
 | locked frequency at vtune 0 V | at most 2.40 GHz | 2.280 | 2.225 | 2.330 | `tune`, 7fe0676 |
 | locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.625 | 2.541 | 2.695 | `tune`, 7fe0676 |
-| locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt) | 1.996 | | 2.369 | `lockrange`, cc52137 |
-| first unlocked stair level above it | within 5% above | 2.046 | | 2.428 | `lockrange`, cc52137 |
+| locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt, slow) | 1.996 | 1.856 | 2.369 | `lockrange`, cc52137 (slow at fb95d4e) |
+| first unlocked stair level above it | within 5% above | 2.046 | 1.900 | 2.428 | `lockrange`, cc52137 (slow at fb95d4e) |
 | start-up to 90% amplitude, smallest amplitude, lock | 50 ns, 0.6 V, 200 ns | | 10.3, 0.858, 115 | | `startup`, 4e0be63 (vg made in each core, 295 ohm halves) |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, lines at both ends | at most 1.98 V (own, not met) | 1.894 | 1.700 | 2.034 | `stress`, fde6b85 (the detector's B port latch at fast) |
 | standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 0b006ee (fast at e9fd05f) |

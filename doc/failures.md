@@ -313,8 +313,8 @@ range further. More range would have to come from the coupling phase itself.
 With the 2.85/0.5 um halves the lock-range bench at tt held all four locked at 1.996% and lost lock at 2.046%
 (lockrange at tt, schematic, signoff sim, commit cc52137), against 2.369% at fast and 2.097% at the crossing,
 so tt and not fast is now the smallest sign-off corner. The halves are at the generator's shortest length,
-so this row needs the coupling phase mended (review finding C5) or a second path per half, and the
-slow corner has not been run.
+so this row needs the coupling phase mended (review finding C5) or a second path per half. At slow it held
+1.856% and lost lock at 1.9% (lockrange at slow, schematic, signoff sim, commit fb95d4e).
 
 ## Steering reach set by the stair with 200 ohm halves
 At fast the steer bench reached 31.65 degrees (31.89 on the plus side) with all four outputs locked at its last
