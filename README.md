@@ -45,18 +45,20 @@ The design changed in this round (varactors behind MIM coupling capacitors with 
 without cross capacitors, a resistor and bypass at every varactor tap, 200 ohm coupling halves, a test-mode
 switch, standby and off), so the figures of the CI run at 97b6b72 no longer describe it. Every figure below
 comes from the schematic (no layout is drawn yet) in a design run of the bench named (`signoff sim ...
---schematic`, one corner at a time), at the commit given; the model is not built yet. `signoff/pending` lists
+--schematic`, one corner at a time, or 16 samples for `uniform`), at the commit given; the model is not built yet. `signoff/pending` lists
 what is not met, with its best figure.
 
 | figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
 | steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 32.77 | 27.82 | 34.04 | `steer`, fb95d4e |
-| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.010 | 0.007 | 0.011 | `tune`, 7fe0676 (295 ohm halves) |
-| locked frequency at vtune 0 V | at most 2.40 GHz | 2.280 | 2.225 | 2.330 | `tune`, 7fe0676 |
-| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.625 | 2.541 | 2.695 | `tune`, 7fe0676 |
+| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.007 | 0.004 | 0.008 | `tune`, 147f244 |
+| locked frequency at vtune 0 V | at most 2.40 GHz | 2.276 | 2.221 | 2.326 | `tune`, 147f244 |
+| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.619 | 2.536 | 2.688 | `tune`, 147f244 |
 | locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt, slow) | 1.996 | 1.856 | 2.369 | `lockrange`, cc52137 (slow at fb95d4e) |
 | first unlocked stair level above it | within 5% above | 2.046 | 1.900 | 2.428 | `lockrange`, cc52137 (slow at fb95d4e) |
-| start-up to 90% amplitude, smallest amplitude, lock | 50 ns, 0.6 V, 200 ns | | 10.3, 0.858, 115 | | `startup`, 4e0be63 (vg made in each core, 295 ohm halves) |
+| start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.998, 60 | | `startup`, 147f244 |
+| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 2.10 | | | `uniform`, 147f244 |
+| mean step of the uniform run, 16 samples | 27 to 33 deg | 29.5 to 31.4 | | | `uniform`, 147f244 |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, lines at both ends | at most 1.98 V (own, not met) | 1.894 | 1.700 | 2.034 | `stress`, fde6b85 (the detector's B port latch at fast) |
 | standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 0b006ee (fast at e9fd05f) |
 | current with ibias removed | at most 10 uA (own) | 0.047 | 0.037 | 0.596 | `standby`, as above |
