@@ -59,7 +59,7 @@ what is not met, with its best figure.
 | start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.998, 60 | | `startup`, 147f244 |
 | spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 2.10 | | | `uniform`, 147f244 |
 | mean step of the uniform run, 16 samples | 27 to 33 deg | 29.5 to 31.4 | | | `uniform`, 147f244 |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, lines at both ends | at most 1.98 V (own, not met) | 1.894 | 1.700 | 2.034 | `stress`, fde6b85 (the detector's B port latch at fast) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, test mode, lines at both ends | at most 1.98 V (own, not met) | 2.050 | 1.877 | 2.039 | `stress`, c661df1 (the A detector port's first limiter device) |
 | standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 0b006ee (fast at e9fd05f) |
 | current with ibias removed | at most 10 uA (own) | 0.047 | 0.037 | 0.596 | `standby`, as above |
 | supply power, locked and steered | at most 72 mW (tt) | 55.7 | | | `system`, 21988cb (first core, test mode) |
