@@ -212,9 +212,9 @@ not been run at the corner that matters; the pending list carries those items.
      - oxide wear and varactor drift, at the tune end that row 3 needs
      - Varactors coupled to the tank through MIM capacitors, gates biased near vdd - 0.5 V, tune and detune
        ranges re-centred; no thin-oxide device above 1.98 V.
-     - `stress` at every corner with the tune and detune lines at 0 V and at vdd: the core's largest is 1.977 V
-       at fast; open for the detector's B port latch at 2.034 V at fast (fde6b85), which the readout's redesign
-       takes.
+     - `stress` at every corner with the tune and detune lines at 0 V and at vdd, in test mode: the core's
+       largest is 1.979 V at fast; open for the A detector port's first limiter device at 2.050 V at tt and
+       2.039 V at fast, which the readout's redesign takes (pending row ratings).
    * - D3
      - Each follower drives two detector ports of about 425 ohm, so its 1.5 mA sink clips the output near
        0.235 V a side and slews on the falling edge, which makes the even harmonic and the amplitude-dependent
