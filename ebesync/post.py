@@ -380,19 +380,14 @@ EXTRA = {
 def main(argv=None):
     argv = argv or sys.argv[1:]
     benches = {"tune": tune, "steer": steer, "system": system, "startup": startup, "stepcheck": stepcheck}
-    if len(argv) == 2 and argv[0] == "mismatch":
-        try:
-            show(mismatch(argv[1]))
-        except phase.MeasurementError as error:
-            print(f"Error: measurement failed: {error}")
-            raise SystemExit(1)
-        return
-    if len(argv) != 1 or argv[0] not in benches:
+    summary_of_samples = len(argv) == 2 and argv[0] == "mismatch"
+    if not summary_of_samples and (len(argv) != 1 or argv[0] not in benches):
         raise SystemExit(f"usage: python3 -m ebesync.post {'|'.join(benches)}")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        run = Run(folder, extra=EXTRA[argv[0]])
-        benches[argv[0]](run)
+        if summary_of_samples:
+            show(mismatch(argv[1]))
+        else:
+            benches[argv[0]](Run(os.environ.get("SIGNOFF_DIR", "."), extra=EXTRA[argv[0]]))
     except phase.MeasurementError as error:
         print(f"Error: measurement failed: {error}")
         raise SystemExit(1)
