@@ -104,7 +104,8 @@ degrees (a production-test trial with test off against `system` in test mode, tt
 The CI run at 97b6b72 took 2991 s of wall time and 345.6 CPU-minutes on the machine of that run. On this
 machine the same decks cost about twice as much CPU time (`tune` at tt: 4.3 CPU-minutes against 2.3), and the
 changed design more again in test mode. The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores,
-and it is not met (pending row ci_cost). CPU times per run at tt on the design machine (user plus system,
+and it is not met (pending row ci_cost). No `.ci/run` of the changed design has completed yet, so no CI wall time or
+CPU-minutes are recorded for it; a schedule of the per-run figures below puts it near 145 minutes on 8 cores. CPU times per run at tt on the design machine (user plus system,
 `/usr/bin/time` around `signoff sim`, schematic, shared with other simulations):
 
 | bench | runs per CI | CPU per run |
