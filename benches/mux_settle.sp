@@ -41,6 +41,8 @@ let worst = 0
 
 * rising step, then falling step; each settles against its value at the end of its window
 foreach n 1 2
+  let t_select = -1
+  let final = -1
   if $n = 1
     let window_end = 318n
     meas tran t_select when v(sel0)=$&half rise=1
@@ -49,6 +51,10 @@ foreach n 1 2
     meas tran t_select when v(sel0)=$&half fall=1
   end
   meas tran final find v(tp) at=$&window_end
+  if t_select < 0 or final < 0
+    echo "error: step $n not measured"
+    quit 1
+  end
   let in_window = (time gt t_select) * (time lt window_end)
   let outside = (abs(v(tp) - final) gt tolerance) * in_window
   let t_last = vecmax(outside * time)

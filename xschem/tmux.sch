@@ -4,254 +4,28 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=in0}
-C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=in1}
-C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=in2}
-C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=in3}
-C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=sel0}
-C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=sel1}
-C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=en}
-C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MP_S0
+C {devices/iopin.sym} 580 -380 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 580 -140 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -200 -320 0 1 {name=p3 lab=in0}
+C {devices/iopin.sym} -200 -160 0 1 {name=p4 lab=in1}
+C {devices/iopin.sym} -200 40 0 1 {name=p5 lab=in2}
+C {devices/iopin.sym} -200 200 0 1 {name=p6 lab=in3}
+C {devices/ipin.sym} 460 -260 0 0 {name=p7 lab=sel0}
+C {devices/ipin.sym} 700 -260 0 0 {name=p8 lab=sel1}
+C {devices/ipin.sym} 500 -20 0 0 {name=p9 lab=en}
+C {devices/iopin.sym} 340 -80 0 0 {name=p10 lab=out}
+T {first level: sel0 picks within in0, in1 and within in2, in3} -200 -460 0 0 0.3 0.3 {}
+T {32/0.15 LVT, nf=8: the detector levels stay under 0.4 V,
+so an nfet alone passes them, 25 to 30 ohm each} -200 -420 0 0 0.2 0.2 {}
+N -200 -320 -30 -320 {lab=in0}
+N -200 -160 -30 -160 {lab=in1}
+N -200 40 -30 40 {lab=in2}
+N -200 200 -30 200 {lab=in3}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 -340 1 0 {name=M_IN0
 L=0.15
-W=1.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=sel0_b}
-C {devices/lab_pin.sym} 20 -350 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -320 0 0 {name=l3 sig_type=std_logic lab=sel0}
-C {devices/lab_pin.sym} 20 -320 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN_S0
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 sig_type=std_logic lab=sel0_b}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l7 sig_type=std_logic lab=sel0}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -320 0 0 {name=MP_S1
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -290 0 1 {name=l9 sig_type=std_logic lab=sel1_b}
-C {devices/lab_pin.sym} 220 -350 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 -320 0 0 {name=l11 sig_type=std_logic lab=sel1}
-C {devices/lab_pin.sym} 220 -320 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MN_S1
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l13 sig_type=std_logic lab=sel1_b}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l15 sig_type=std_logic lab=sel1}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=MP_A0
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l17 sig_type=std_logic lab=on0_b}
-C {devices/lab_pin.sym} 620 -190 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 -160 0 0 {name=l19 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 620 -160 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=MP_B0
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=l21 sig_type=std_logic lab=on0_b}
-C {devices/lab_pin.sym} 820 -190 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 -160 0 0 {name=l23 sig_type=std_logic lab=sel1_b}
-C {devices/lab_pin.sym} 820 -160 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -160 0 0 {name=MP_C0
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 -130 0 1 {name=l25 sig_type=std_logic lab=on0_b}
-C {devices/lab_pin.sym} 1020 -190 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 -160 0 0 {name=l27 sig_type=std_logic lab=sel0_b}
-C {devices/lab_pin.sym} 1020 -160 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN_A0
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l29 sig_type=std_logic lab=on0_b}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l30 sig_type=std_logic lab=st0_1}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l31 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=MN_B0
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 110 0 1 {name=l33 sig_type=std_logic lab=st0_1}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l34 sig_type=std_logic lab=st0_2}
-C {devices/lab_pin.sym} 580 140 0 0 {name=l35 sig_type=std_logic lab=sel1_b}
-C {devices/lab_pin.sym} 620 140 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 280 0 0 {name=MN_C0
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l37 sig_type=std_logic lab=st0_2}
-C {devices/lab_pin.sym} 620 310 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 280 0 0 {name=l39 sig_type=std_logic lab=sel0_b}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP_I0
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l41 sig_type=std_logic lab=on0}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l43 sig_type=std_logic lab=on0_b}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 140 0 0 {name=MN_I0
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 110 0 1 {name=l45 sig_type=std_logic lab=on0}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 140 0 0 {name=l47 sig_type=std_logic lab=on0_b}
-C {devices/lab_pin.sym} 820 140 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MP_T0
-L=0.35
-W=48
+W=32
+body=vss
 nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l49 sig_type=std_logic lab=in0}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l50 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l51 sig_type=std_logic lab=on0_b}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 140 0 0 {name=MN_T0
-L=0.15
-W=12
-nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,176 +36,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 110 0 1 {name=l53 sig_type=std_logic lab=in0}
-C {devices/lab_pin.sym} 1120 170 0 1 {name=l54 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1080 140 0 0 {name=l55 sig_type=std_logic lab=on0}
-C {devices/lab_pin.sym} 1120 140 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=MP_A1
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 -180 1 0 {name=M_IN1
 L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l57 sig_type=std_logic lab=on1_b}
-C {devices/lab_pin.sym} 1520 -190 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 -160 0 0 {name=l59 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1520 -160 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -160 0 0 {name=MP_B1
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -130 0 1 {name=l61 sig_type=std_logic lab=on1_b}
-C {devices/lab_pin.sym} 1720 -190 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 -160 0 0 {name=l63 sig_type=std_logic lab=sel1_b}
-C {devices/lab_pin.sym} 1720 -160 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -160 0 0 {name=MP_C1
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 -130 0 1 {name=l65 sig_type=std_logic lab=on1_b}
-C {devices/lab_pin.sym} 1920 -190 0 1 {name=l66 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1880 -160 0 0 {name=l67 sig_type=std_logic lab=sel0}
-C {devices/lab_pin.sym} 1920 -160 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN_A1
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l69 sig_type=std_logic lab=on1_b}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l70 sig_type=std_logic lab=st1_1}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l71 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 140 0 0 {name=MN_B1
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 110 0 1 {name=l73 sig_type=std_logic lab=st1_1}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l74 sig_type=std_logic lab=st1_2}
-C {devices/lab_pin.sym} 1480 140 0 0 {name=l75 sig_type=std_logic lab=sel1_b}
-C {devices/lab_pin.sym} 1520 140 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 280 0 0 {name=MN_C1
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 250 0 1 {name=l77 sig_type=std_logic lab=st1_2}
-C {devices/lab_pin.sym} 1520 310 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 280 0 0 {name=l79 sig_type=std_logic lab=sel0}
-C {devices/lab_pin.sym} 1520 280 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MP_I1
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l81 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l83 sig_type=std_logic lab=on1_b}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 140 0 0 {name=MN_I1
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 110 0 1 {name=l85 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 1720 170 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 140 0 0 {name=l87 sig_type=std_logic lab=on1_b}
-C {devices/lab_pin.sym} 1720 140 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MP_T1
-L=0.35
-W=48
+W=32
+body=vss
 nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l89 sig_type=std_logic lab=in1}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l90 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l91 sig_type=std_logic lab=on1_b}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 140 0 0 {name=MN_T1
-L=0.15
-W=12
-nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -442,176 +51,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 110 0 1 {name=l93 sig_type=std_logic lab=in1}
-C {devices/lab_pin.sym} 2020 170 0 1 {name=l94 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1980 140 0 0 {name=l95 sig_type=std_logic lab=on1}
-C {devices/lab_pin.sym} 2020 140 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=MP_A2
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 20 1 0 {name=M_IN2
 L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -130 0 1 {name=l97 sig_type=std_logic lab=on2_b}
-C {devices/lab_pin.sym} 2420 -190 0 1 {name=l98 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 -160 0 0 {name=l99 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 2420 -160 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -160 0 0 {name=MP_B2
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 -130 0 1 {name=l101 sig_type=std_logic lab=on2_b}
-C {devices/lab_pin.sym} 2620 -190 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2580 -160 0 0 {name=l103 sig_type=std_logic lab=sel1}
-C {devices/lab_pin.sym} 2620 -160 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -160 0 0 {name=MP_C2
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2820 -130 0 1 {name=l105 sig_type=std_logic lab=on2_b}
-C {devices/lab_pin.sym} 2820 -190 0 1 {name=l106 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 -160 0 0 {name=l107 sig_type=std_logic lab=sel0_b}
-C {devices/lab_pin.sym} 2820 -160 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MN_A2
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l109 sig_type=std_logic lab=on2_b}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l110 sig_type=std_logic lab=st2_1}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l111 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 2420 0 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 140 0 0 {name=MN_B2
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 110 0 1 {name=l113 sig_type=std_logic lab=st2_1}
-C {devices/lab_pin.sym} 2420 170 0 1 {name=l114 sig_type=std_logic lab=st2_2}
-C {devices/lab_pin.sym} 2380 140 0 0 {name=l115 sig_type=std_logic lab=sel1}
-C {devices/lab_pin.sym} 2420 140 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 280 0 0 {name=MN_C2
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 250 0 1 {name=l117 sig_type=std_logic lab=st2_2}
-C {devices/lab_pin.sym} 2420 310 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2380 280 0 0 {name=l119 sig_type=std_logic lab=sel0_b}
-C {devices/lab_pin.sym} 2420 280 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MP_I2
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 30 0 1 {name=l121 sig_type=std_logic lab=on2}
-C {devices/lab_pin.sym} 2620 -30 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l123 sig_type=std_logic lab=on2_b}
-C {devices/lab_pin.sym} 2620 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 140 0 0 {name=MN_I2
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 110 0 1 {name=l125 sig_type=std_logic lab=on2}
-C {devices/lab_pin.sym} 2620 170 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2580 140 0 0 {name=l127 sig_type=std_logic lab=on2_b}
-C {devices/lab_pin.sym} 2620 140 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 0 0 0 {name=MP_T2
-L=0.35
-W=48
+W=32
+body=vss
 nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 30 0 1 {name=l129 sig_type=std_logic lab=in2}
-C {devices/lab_pin.sym} 2920 -30 0 1 {name=l130 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2880 0 0 0 {name=l131 sig_type=std_logic lab=on2_b}
-C {devices/lab_pin.sym} 2920 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 140 0 0 {name=MN_T2
-L=0.15
-W=12
-nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -622,176 +66,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 110 0 1 {name=l133 sig_type=std_logic lab=in2}
-C {devices/lab_pin.sym} 2920 170 0 1 {name=l134 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2880 140 0 0 {name=l135 sig_type=std_logic lab=on2}
-C {devices/lab_pin.sym} 2920 140 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -160 0 0 {name=MP_A3
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 180 1 0 {name=M_IN3
 L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3320 -130 0 1 {name=l137 sig_type=std_logic lab=on3_b}
-C {devices/lab_pin.sym} 3320 -190 0 1 {name=l138 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3280 -160 0 0 {name=l139 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 3320 -160 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 -160 0 0 {name=MP_B3
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3520 -130 0 1 {name=l141 sig_type=std_logic lab=on3_b}
-C {devices/lab_pin.sym} 3520 -190 0 1 {name=l142 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3480 -160 0 0 {name=l143 sig_type=std_logic lab=sel1}
-C {devices/lab_pin.sym} 3520 -160 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -160 0 0 {name=MP_C3
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3720 -130 0 1 {name=l145 sig_type=std_logic lab=on3_b}
-C {devices/lab_pin.sym} 3720 -190 0 1 {name=l146 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3680 -160 0 0 {name=l147 sig_type=std_logic lab=sel0}
-C {devices/lab_pin.sym} 3720 -160 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=MN_A3
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3320 -30 0 1 {name=l149 sig_type=std_logic lab=on3_b}
-C {devices/lab_pin.sym} 3320 30 0 1 {name=l150 sig_type=std_logic lab=st3_1}
-C {devices/lab_pin.sym} 3280 0 0 0 {name=l151 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 3320 0 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 140 0 0 {name=MN_B3
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3320 110 0 1 {name=l153 sig_type=std_logic lab=st3_1}
-C {devices/lab_pin.sym} 3320 170 0 1 {name=l154 sig_type=std_logic lab=st3_2}
-C {devices/lab_pin.sym} 3280 140 0 0 {name=l155 sig_type=std_logic lab=sel1}
-C {devices/lab_pin.sym} 3320 140 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 280 0 0 {name=MN_C3
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3320 250 0 1 {name=l157 sig_type=std_logic lab=st3_2}
-C {devices/lab_pin.sym} 3320 310 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3280 280 0 0 {name=l159 sig_type=std_logic lab=sel0}
-C {devices/lab_pin.sym} 3320 280 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MP_I3
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3520 30 0 1 {name=l161 sig_type=std_logic lab=on3}
-C {devices/lab_pin.sym} 3520 -30 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3480 0 0 0 {name=l163 sig_type=std_logic lab=on3_b}
-C {devices/lab_pin.sym} 3520 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 140 0 0 {name=MN_I3
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3520 110 0 1 {name=l165 sig_type=std_logic lab=on3}
-C {devices/lab_pin.sym} 3520 170 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3480 140 0 0 {name=l167 sig_type=std_logic lab=on3_b}
-C {devices/lab_pin.sym} 3520 140 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=MP_T3
-L=0.35
-W=48
+W=32
+body=vss
 nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3820 30 0 1 {name=l169 sig_type=std_logic lab=in3}
-C {devices/lab_pin.sym} 3820 -30 0 1 {name=l170 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 3780 0 0 0 {name=l171 sig_type=std_logic lab=on3_b}
-C {devices/lab_pin.sym} 3820 0 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 140 0 0 {name=MN_T3
-L=0.15
-W=12
-nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -802,11 +81,278 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3820 110 0 1 {name=l173 sig_type=std_logic lab=in3}
-C {devices/lab_pin.sym} 3820 170 0 1 {name=l174 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 3780 140 0 0 {name=l175 sig_type=std_logic lab=on3}
-C {devices/lab_pin.sym} 3820 140 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {channel gates are LVT: at slow (ss, 1.62 V, -40 C) standard-Vt devices leave a 60 kohm hole near 0.8 V} 1100 -300 0 0 0.3 0.3 {}
-T {nfet 12/0.15 with pfet 48/0.35: Ron at most 630 ohm over 0 to 1.2 V (slow, near 0.83 V), 180 at tt} 1100 -260 0 0 0.3 0.3 {}
-T {generated by xschem/generate_tmux.py} 1100 -340 0 0 0.3 0.3 {}
-T {the NAND pull-ups are 1 um because on_b drives the 48 um channel pfet} 600 380 0 0 0.3 0.3 {}
+N 0 -360 0 -380 {lab=sel0_b}
+N 0 -200 0 -220 {lab=sel0}
+N 0 0 0 -20 {lab=sel0_b}
+N 0 160 0 140 {lab=sel0}
+C {devices/lab_pin.sym} 0 -380 3 0 {name=l1 sig_type=std_logic lab=sel0_b}
+C {devices/lab_pin.sym} 0 -220 3 0 {name=l2 sig_type=std_logic lab=sel0}
+C {devices/lab_pin.sym} 0 -20 3 0 {name=l3 sig_type=std_logic lab=sel0_b}
+C {devices/lab_pin.sym} 0 140 3 0 {name=l4 sig_type=std_logic lab=sel0}
+N 30 -320 80 -320 {}
+N 30 -160 80 -160 {}
+N 80 -320 80 -260 {}
+N 80 -260 80 -160 {}
+N 80 -260 130 -260 {}
+N 30 40 80 40 {}
+N 30 200 80 200 {}
+N 80 40 80 100 {}
+N 80 100 80 200 {}
+N 80 100 130 100 {}
+T {second level: gate_low or gate_high} 100 -460 0 0 0.3 0.3 {}
+T {32/0.15 LVT, nf=8: en sits on these gates,
+so every path holds two switches; wider ones
+add more capacitance than they save in Ron} 100 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 160 -280 1 0 {name=M_LOW
+L=0.15
+W=32
+body=vss
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 160 80 1 0 {name=M_HIGH
+L=0.15
+W=32
+body=vss
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 160 -300 160 -320 {lab=gate_low}
+N 160 60 160 40 {lab=gate_high}
+C {devices/lab_pin.sym} 160 -320 3 0 {name=l5 sig_type=std_logic lab=gate_low}
+C {devices/lab_pin.sym} 160 40 3 0 {name=l6 sig_type=std_logic lab=gate_high}
+N 190 -260 260 -260 {lab=out}
+N 190 100 260 100 {lab=out}
+N 260 -260 260 -80 {lab=out}
+N 260 -80 260 100 {lab=out}
+N 260 -80 340 -80 {lab=out}
+T {sel0 inverter} 460 -460 0 0 0.3 0.3 {}
+T {8/0.15 each, nf=2: sel0_b must follow sel0 within
+about 0.1 ns, or both first-level switches conduct
+at once and the old input's 2 pF takes charge
+from the new one} 460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 560 -320 0 0 {name=MP_SEL0
+L=0.15
+W=8
+body=vdd
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 560 -200 0 0 {name=MN_SEL0
+L=0.15
+W=8
+body=vss
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 580 -350 580 -380 {lab=vdd}
+N 580 -290 580 -260 {lab=sel0_b}
+N 580 -260 580 -230 {lab=sel0_b}
+N 580 -260 640 -260 {lab=sel0_b}
+C {devices/lab_pin.sym} 640 -260 0 1 {name=l7 sig_type=std_logic lab=sel0_b}
+N 460 -260 500 -260 {lab=sel0}
+N 500 -320 500 -260 {lab=sel0}
+N 500 -260 500 -200 {lab=sel0}
+N 500 -320 540 -320 {lab=sel0}
+N 500 -200 540 -200 {lab=sel0}
+N 580 -170 580 -140 {lab=vss}
+T {sel1 inverter} 700 -460 0 0 0.3 0.3 {}
+T {sel1_b only drives the en gating} 700 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -320 0 0 {name=MP_SEL1
+L=0.15
+W=2
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 -200 0 0 {name=MN_SEL1
+L=0.15
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -380 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N 820 -350 820 -380 {lab=vdd}
+N 820 -290 820 -260 {lab=sel1_b}
+N 820 -260 820 -230 {lab=sel1_b}
+N 820 -260 880 -260 {lab=sel1_b}
+C {devices/lab_pin.sym} 880 -260 0 1 {name=l9 sig_type=std_logic lab=sel1_b}
+N 700 -260 740 -260 {lab=sel1}
+N 740 -320 740 -260 {lab=sel1}
+N 740 -260 740 -200 {lab=sel1}
+N 740 -320 780 -320 {lab=sel1}
+N 740 -200 780 -200 {lab=sel1}
+N 820 -170 820 -140 {lab=vss}
+C {devices/lab_pin.sym} 820 -140 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {en gating} 460 260 0 0 0.3 0.3 {}
+T {gate_low is en while sel1 is low, gate_high is en while
+sel1 is high; with en low both sit at vss. 2/0.15 each} 460 300 0 0 0.2 0.2 {}
+N 500 -20 580 -20 {lab=en}
+N 580 -20 680 -20 {lab=en}
+N 680 -20 820 -20 {lab=en}
+N 820 -20 920 -20 {lab=en}
+C {sky130_fd_pr/nfet3_01v8.sym} 560 40 0 0 {name=MN_PASS_LOW
+L=0.15
+W=2
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 660 40 0 0 {name=MP_PASS_LOW
+L=0.15
+W=2
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 560 160 0 0 {name=MN_DROP_LOW
+L=0.15
+W=2
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 40 0 0 {name=l11 sig_type=std_logic lab=sel1_b}
+C {devices/lab_pin.sym} 640 40 0 0 {name=l12 sig_type=std_logic lab=sel1}
+C {devices/lab_pin.sym} 540 160 0 0 {name=l13 sig_type=std_logic lab=sel1}
+N 580 10 580 -20 {lab=en}
+N 680 10 680 -20 {lab=en}
+N 580 70 580 100 {lab=gate_low}
+N 680 70 680 100 {lab=gate_low}
+N 580 100 680 100 {lab=gate_low}
+N 580 100 580 130 {lab=gate_low}
+N 680 100 740 100 {lab=gate_low}
+C {devices/lab_pin.sym} 740 100 0 1 {name=l14 sig_type=std_logic lab=gate_low}
+N 580 190 580 220 {lab=vss}
+C {devices/lab_pin.sym} 580 220 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 40 0 0 {name=MN_PASS_HIGH
+L=0.15
+W=2
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 900 40 0 0 {name=MP_PASS_HIGH
+L=0.15
+W=2
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 160 0 0 {name=MN_DROP_HIGH
+L=0.15
+W=2
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 40 0 0 {name=l16 sig_type=std_logic lab=sel1}
+C {devices/lab_pin.sym} 880 40 0 0 {name=l17 sig_type=std_logic lab=sel1_b}
+C {devices/lab_pin.sym} 780 160 0 0 {name=l18 sig_type=std_logic lab=sel1_b}
+N 820 10 820 -20 {lab=en}
+N 920 10 920 -20 {lab=en}
+N 820 70 820 100 {lab=gate_high}
+N 920 70 920 100 {lab=gate_high}
+N 820 100 920 100 {lab=gate_high}
+N 820 100 820 130 {lab=gate_high}
+N 920 100 980 100 {lab=gate_high}
+C {devices/lab_pin.sym} 980 100 0 1 {name=l19 sig_type=std_logic lab=gate_high}
+N 820 190 820 220 {lab=vss}
+C {devices/lab_pin.sym} 820 220 0 1 {name=l20 sig_type=std_logic lab=vss}
