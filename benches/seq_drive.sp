@@ -69,7 +69,8 @@ foreach n 2 3
   end
 end
 
-* reads: tp at each falling edge of sample against the selected level
+* reads: tp in the middle of each sample pulse against the selected level. The mux moves on the
+* clock edge that ends sample, so a read at sample's falling edge races the select lines.
 let levels = vector(3)
 let levels[0] = 0.1
 let levels[1] = 0.2
@@ -79,7 +80,14 @@ let worst_pct = 0
 let k = 0
 foreach n 1 2 3 4 5 6 7 8 9
   let vtp = -1
-  meas tran vtp find v(tp) when v(sample)=$&half fall=$n
+  let pulse_start = -1
+  let pulse_end = -1
+  meas tran pulse_start when v(sample)=$&half rise=$n
+  meas tran pulse_end when v(sample)=$&half fall=$n
+  let pulse_middle = (pulse_start + pulse_end) / 2
+  if pulse_start > 0 and pulse_end > pulse_start
+    meas tran vtp find v(tp) at=$&pulse_middle
+  end
   if vtp < 0
     echo "error: read $n missing"
     let failed = failed + 1

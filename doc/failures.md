@@ -338,3 +338,27 @@ first core with its cross capacitors (45.3 degrees at tt, but Z1), the MIM-coupl
 stair's end still locked). The next attempt is on the core: a varactor bias point where the conversion is small
 at the benches' common tune, or a lag on the links that does not turn phase into amplitude.
 
+
+## Three switches in series settled slower than the transmission gates
+The lean mux was first tried as a two-level nfet tree with a separate en switch after it (11 MOSFETs). With
+32/0.15 LVT switches, a 48 um en switch and a fast select inverter, mux_settle read 44.63 ns at tt, 50.30 at
+slow and 38.68 at fast, against 43.62, 49.46 and 37.86 for the transmission-gate cell (diagnostic copies of
+mux_settle with the tree as a subcircuit, schematic). Wider switches did not help, because every micron added in
+the path adds about as much capacitance as it saves in Ron. The en switch is gone. en is now passed onto the
+second-level gates, through a transmission gate and with a pull-down for each, so every path holds two
+switches. That cell has 16 MOSFETs and reads 43.43, 48.98 and 37.58 ns (mux_settle, schematic, signoff sim,
+commit 7986c4f).
+
+## First-level switches overlapped on a rising sel0
+sel0 drives the in1 and in3 switches directly, while sel0_b lags it by the inverter's delay. With a 1 um pfet
+and a 2 um nfet in that inverter, both first-level switches conducted for about 1 ns after sel0 rose, so in0's
+2 pF took charge from in1 and the pin (in0 rose from 0.100 to 0.132 V) and settling took about 0.4 ns longer
+(diagnostic copy of mux_settle at tt, schematic). The inverter is now 8/0.15 for both devices.
+
+## seq_drive read the mux while it moved
+seq_drive took each read at the falling edge of sample, which is the clock edge on which the mux moves. The
+transmission-gate cell's decoder delayed the move by about 0.2 ns, which was just enough. The new cell starts
+to move as soon as sel0 passes the switch threshold, so the reads of channels 0 and 1 came out 1.0% and 4.8%
+off (seq_drive at tt, schematic, signoff sim, commit 7986c4f). The bench now reads tp in the middle of each
+sample pulse, where the tester reads it and where the system bench judges its reads, and gives 9 reads with a
+worst error of 0.109% at tt, slow and fast.
