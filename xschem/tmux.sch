@@ -14,9 +14,9 @@ C {devices/ipin.sym} 460 -260 0 0 {name=p7 lab=sel0}
 C {devices/ipin.sym} 700 -260 0 0 {name=p8 lab=sel1}
 C {devices/ipin.sym} 500 -20 0 0 {name=p9 lab=en}
 C {devices/iopin.sym} 340 -80 0 0 {name=p10 lab=out}
-T {first level: sel0 picks within in0, in1 and within in2, in3} -200 -460 0 0 0.3 0.3 {}
+T {first level, picked by sel0} -200 -460 0 0 0.3 0.3 {}
 T {32/0.15 LVT, nf=8: the detector levels stay under 0.4 V,
-so an nfet alone passes them, 25 to 30 ohm each} -200 -420 0 0 0.2 0.2 {}
+so an nfet alone passes them, 26 to 38 ohm each} -200 -420 0 0 0.2 0.2 {}
 N -200 -320 -30 -320 {lab=in0}
 N -200 -160 -30 -160 {lab=in1}
 N -200 40 -30 40 {lab=in2}
@@ -99,10 +99,10 @@ N 30 200 80 200 {}
 N 80 40 80 100 {}
 N 80 100 80 200 {}
 N 80 100 130 100 {}
-T {second level: gate_low or gate_high} 100 -460 0 0 0.3 0.3 {}
-T {32/0.15 LVT, nf=8: en sits on these gates,
-so every path holds two switches; wider ones
-add more capacitance than they save in Ron} 100 -420 0 0 0.2 0.2 {}
+T {second level, picked by sel1 and en} 100 -460 0 0 0.3 0.3 {}
+T {32/0.15 LVT, nf=8: en sits on these gates, so every
+path holds two switches. Wider switches add more
+capacitance than they save in Ron.} 100 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 160 -280 1 0 {name=M_LOW
 L=0.15
 W=32
@@ -146,7 +146,7 @@ T {sel0 inverter} 460 -460 0 0 0.3 0.3 {}
 T {8/0.15 each, nf=2: sel0_b must follow sel0 within
 about 0.1 ns, or both first-level switches conduct
 at once and the old input's 2 pF takes charge
-from the new one} 460 -420 0 0 0.2 0.2 {}
+from the new one.} 460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 560 -320 0 0 {name=MP_SEL0
 L=0.15
 W=8
@@ -189,7 +189,7 @@ N 500 -320 540 -320 {lab=sel0}
 N 500 -200 540 -200 {lab=sel0}
 N 580 -170 580 -140 {lab=vss}
 T {sel1 inverter} 700 -460 0 0 0.3 0.3 {}
-T {sel1_b only drives the en gating} 700 -420 0 0 0.2 0.2 {}
+T {sel1_b only drives the en gating, so 2/0.15 and 1/0.15 do} 700 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 800 -320 0 0 {name=MP_SEL1
 L=0.15
 W=2
@@ -234,8 +234,8 @@ N 740 -200 780 -200 {lab=sel1}
 N 820 -170 820 -140 {lab=vss}
 C {devices/lab_pin.sym} 820 -140 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {en gating} 460 260 0 0 0.3 0.3 {}
-T {gate_low is en while sel1 is low, gate_high is en while
-sel1 is high; with en low both sit at vss. 2/0.15 each} 460 300 0 0 0.2 0.2 {}
+T {gate_low follows en while sel1 is low, and gate_high
+while sel1 is high, so en low holds both at vss. 2/0.15 each} 460 300 0 0 0.2 0.2 {}
 N 500 -20 580 -20 {lab=en}
 N 580 -20 680 -20 {lab=en}
 N 680 -20 820 -20 {lab=en}
