@@ -10,9 +10,14 @@ CORNER ?= tt
 
 .PHONY: all netlists rtl test blocks bench crossings mismatch clean
 
-all: netlists rtl build/kick.inc
+all: netlists rtl build/kick.inc build/seq_replay.inc
 
 build/kick.inc: benches/kick.py
+	@mkdir -p $(@D)
+	python3 $< $@
+
+# the sequencer's outputs for the array benches' three starts, from the RTL in Icarus
+build/seq_replay.inc: benches/seq_replay.py benches/seq_replay.sv benches/sequence.inc rtl/seq.sv
 	@mkdir -p $(@D)
 	python3 $< $@
 

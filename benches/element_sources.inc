@@ -26,7 +26,7 @@ Cdet1 vdet1 0 10p
 
 * the element with its followers loaded by the output pins and one mixer on its two ports
 xbias vdd vssi ibias en nb nb2 ent vg bias
-x1 vdd vssi vtune vdet1 vdet1 nb nb2 ent vg lp ln rp rn out1p out1n lop lon sigp sign t1p t1n test_en test_en element
+x1 vdd vssi vtune vdet1 vdet1 nb nb2 ent vg lp ln rp rn out1p out1n lop lon sigp sign t1p t1n test_en element
 xmix vssi lop lon sigp sign pdout pd_mix
 
 * the array's cross capacitors and line bypass, as every element sees them

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Writes the seeded tank-noise streams of the array benches as PWL sources: python3 benches/kick.py OUT.
 
-A random source steps all through a run and each step is a breakpoint, which cost a third of the array's
-time steps; these streams stop after 40 ns, which covers every bench's enable plus its 10 ns kick.
+Every step of a stream is a breakpoint, so the streams stop after 32 ns, which covers the latest enable of any
+bench (startup, 20 ns) plus its 10 ns kick.
 """
 
 import sys
@@ -11,7 +11,7 @@ import numpy as np
 
 STREAMS = 4
 STEP = 20e-12
-LENGTH = 40e-9
+LENGTH = 32e-9
 SEED = 2441
 
 

@@ -1,4 +1,4 @@
-* port_off: supply current of the four test switches, eight detector ports, four mixers and the mux outside test and in test
+* port_off: supply current of the four test switches, eight detector ports, three mixers and the mux outside test and in test
 
 .param vcm=1.0 fin=2.44g apk=0.22 t_test=60n
 
@@ -33,8 +33,6 @@ xb4 vp4 0 srcp srcn sig4p sig4n pd_port_b
 xm12 0 lo2p lo2n sig1p sig1n pd12 pd_mix
 xm23 0 lo3p lo3n sig2p sig2n pd23 pd_mix
 xm34 0 lo4p lo4n sig3p sig3n pd34 pd_mix
-xmx 0 lo1p lo1n sig4p sig4n pdx pd_mix
-Cwx pdx 0 30f
 Vsel sel 0 0
 Vmuxen mux_en 0 0
 xmux vdd 0 pd12 pd23 pd34 0 sel sel mux_en tp tmux

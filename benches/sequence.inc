@@ -1,23 +1,21 @@
 * the tester's three starts: zero detune, then +dv_state and -dv_state on the outer elements
-.include spice/seq_cosim.spice
-
 .param t_start1=100n t_state=540n t_stop=1.72u
 .param t_det2='t_start1+t_state-20n' t_det3='t_start1+2*t_state-20n'
 
-* 50 MHz clock, reset from t = 0, each start held until done has fallen
-Vclk clkx 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-Rclk clkx clk 50
-Vrst rstx 0 pwl(0 0 60n 0 60.2n {vdd})
-Rrst rstx rst_n 50
-Vstart startx 0 pwl(0 0 {t_start1} 0 {t_start1+200p} {vdd} {t_start1+100n} {vdd} {t_start1+100.2n} 0
-+ {t_start1+t_state} 0 {t_start1+t_state+200p} {vdd} {t_start1+t_state+100n} {vdd} {t_start1+t_state+100.2n} 0
-+ {t_start1+2*t_state} 0 {t_start1+2*t_state+200p} {vdd} {t_start1+2*t_state+100n} {vdd} {t_start1+2*t_state+100.2n} 0)
-Rstart startx start 50
+* The sequencer's outputs, replayed from Icarus (its inputs come from the tester alone): a 50 MHz clock
+* from 5 ns, reset released at 60 ns, each start held 100 ns. An XSPICE bridge in the deck doubles the
+* array's time points, which is why the sequencer is not co-simulated here.
+.include build/seq_replay.inc
+xbuf_sel0 asel0 vssi vssi vdd vdd sel0 sky130_fd_sc_hd__buf_2
+xbuf_sel1 asel1 vssi vssi vdd vdd sel1 sky130_fd_sc_hd__buf_2
+xbuf_mux_en amux_en vssi vssi vdd vdd mux_en sky130_fd_sc_hd__buf_2
+xbuf_sample asample vssi vssi vdd vdd sample sky130_fd_sc_hd__buf_2
+xbuf_done adone vssi vssi vdd vdd done sky130_fd_sc_hd__buf_2
+
 Vtune vtunex 0 0.9
 Vdet1 vdet1x 0 pwl(0 {vdetc} {t_det2} {vdetc} {t_det2+1n} {vdetc+dv_state} {t_det3} {vdetc+dv_state} {t_det3+1n} {vdetc-dv_state})
 Vdet4 vdet4x 0 pwl(0 {vdetc} {t_det2} {vdetc} {t_det2+1n} {vdetc-dv_state} {t_det3} {vdetc-dv_state} {t_det3+1n} {vdetc+dv_state})
 
-xseq vdd vssi clk rst_n start sel0 sel1 mux_en sample done seq_cosim
 Csample sample 0 100f
 Cdone done 0 100f
 

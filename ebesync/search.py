@@ -262,16 +262,18 @@ def lockrange(bench):
 
 
 def sequence_text():
-    """The tester's sequence with the co-simulation inlined: signoff expands $ROOT in its own decks, and
-    here the kit's standard cells come from the kit's library file."""
-    cosim = (ROOT / "spice" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    """The tester's sequence with its includes made absolute: the sequencer's replayed outputs, and the kit's
+    standard cells for the output buffers (signoff supplies those only to its own decks)."""
     cells = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not cells.exists():
         raise phase.MeasurementError(f"no standard-cell netlist at {cells}")
+    replay = ROOT / "build" / "seq_replay.inc"
+    if not replay.exists():
+        raise phase.MeasurementError(f"no sequencer replay at {replay}: run make")
     text = (ROOT / "benches" / "sequence.inc").read_text()
-    if ".include spice/seq_cosim.spice" not in text:
-        raise phase.MeasurementError("the sequence no longer includes the co-simulation where expected")
-    return text.replace(".include spice/seq_cosim.spice", f".include {cells}\n{cosim}")
+    if ".include build/seq_replay.inc" not in text:
+        raise phase.MeasurementError("the sequence no longer includes the sequencer replay where expected")
+    return text.replace(".include build/seq_replay.inc", f".include {cells}\n.include {replay}")
 
 
 def prodtest(bench):

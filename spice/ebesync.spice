@@ -14,20 +14,18 @@
 xbias vdd vss ibias en nb nb2 ent vg bias
 
 * elements: outer ones 1:0 and 0:1, inner ones split; the cores hold the coupling halves
-x1 vdd vss tune1 deta1 detb1 nb nb2 ent vg end1p end1n c12p c12n out1p out1n lo1p lo1n sig1p sig1n t1p t1n vss test_en element
-x2 vdd vss tune2 deta2 detb2 nb nb2 ent vg c12p c12n c23p c23n out2p out2n lo2p lo2n sig2p sig2n t2p t2n test_en test_en element
-x3 vdd vss tune3 deta3 detb3 nb nb2 ent vg c23p c23n c34p c34n out3p out3n lo3p lo3n sig3p sig3n t3p t3n test_en test_en element
-x4 vdd vss tune4 deta4 detb4 nb nb2 ent vg c34p c34n end4p end4n out4p out4n lo4p lo4n sig4p sig4n t4p t4n test_en vss element
+x1 vdd vss tune1 deta1 detb1 nb nb2 ent vg end1p end1n c12p c12n out1p out1n lo1p lo1n sig1p sig1n t1p t1n test_en element
+x2 vdd vss tune2 deta2 detb2 nb nb2 ent vg c12p c12n c23p c23n out2p out2n lo2p lo2n sig2p sig2n t2p t2n test_en element
+x3 vdd vss tune3 deta3 detb3 nb nb2 ent vg c23p c23n c34p c34n out3p out3n lo3p lo3n sig3p sig3n t3p t3n test_en element
+x4 vdd vss tune4 deta4 detb4 nb nb2 ent vg c34p c34n end4p end4n out4p out4n lo4p lo4n sig4p sig4n t4p t4n test_en element
 
 * detectors: B port of element i against A port of element i+1
 xpd12 vss lo2p lo2n sig1p sig1n pd12 pd_mix
 xpd23 vss lo3p lo3n sig2p sig2n pd23 pd_mix
 xpd34 vss lo4p lo4n sig3p sig3n pd34 pd_mix
 
-* spare ports (element 1's A, element 4's B) see a mixer's load; they stay unpowered in test,
-* because nothing reads them
-xpdx vss lo1p lo1n sig4p sig4n pdx pd_mix
-Cwpdx pdx vss 30f
+* element 1's A port and element 4's B port are spares: they load their followers as the others do,
+* and nothing reads them
 
 * test mux; its fourth channel reads vss
 xmux vdd vss pd12 pd23 pd34 vss sel0 sel1 mux_en tp tmux

@@ -1,15 +1,11 @@
 * one array element: core, tank inductor, followers, one A and one B detector port
-.subckt element vdd vss vtune vda vdb nb nb2 en vg lp ln rp rn outp outn lop lon sigp sign tp tn test_a test_b
+.subckt element vdd vss vtune vda vdb nb nb2 en vg lp ln rp rn outp outn lop lon sigp sign tp tn test_en
 xcore vdd vss tp tn vtune vda vdb nb en lp ln rp rn vg vco_core
 xind tp tn vdd ind_diff
 xbuf vdd vss tp tn outp outn nb2 vco_buf
-xporta vporta vss outp outn lop lon pd_port_a
-xportb vportb vss outp outn sigp sign pd_port_b
-
-* a test switch for each port, so the spare ports of the end elements stay unpowered in test;
-* each switch's four clamps are tied in pairs to its own port's two outputs
-xtesta vdd vss en test_a vporta lop lon lop lon test_switch
-xtestb vdd vss en test_b vportb sigp sign sigp sign test_switch
+xporta vport vss outp outn lop lon pd_port_a
+xportb vport vss outp outn sigp sign pd_port_b
+xtest vdd vss en test_en vport lop lon sigp sign test_switch
 
 * wire load estimates
 * tank: two 150 um runs on top metal to the inductor ports; outputs: 100 um to the ports

@@ -56,11 +56,27 @@ tails' parked current and the bias flow. Once ibias is removed a clamp pulls the
 otherwise the rail's 51 pF drains only through the master in subthreshold.
 
 ## Test enable
-Each detector port has its own test switch, so the two spare ports (element 1's A port and element 4's B
-port) stay unpowered in test: nothing reads them, and their limiters' edges cost simulation time. Their load on
-the followers is then that of a port outside test.
-
 A `test_en` pin joins en in a small test switch per element (a NAND of the two, a 400/0.25 um PMOS header on
 the element's A and B ports with 5 pF on the ports' supply, and clamps that hold the ports' outputs at vss
 outside test). The ports' coupling nodes are biased through 5.4 kohm instead of 100 kohm, so they return to the
-trip point within about 40 ns of test turning on, inside the sequencer's lock wait.
+trip point within about 40 ns of test turning on, inside the sequencer's lock wait. The two spare ports
+(element 1's A port and element 4's B port) run in test like the others, so every follower sees the same load
+in both modes; nothing reads them, and no mixer sits on their outputs.
+
+## A leaner readout
+Simulation time of the whole circuit is set by the number of MOSFETs: ngspice spends about 6 us per MOSFET and
+Newton iteration here, and the readout held 356 of the 446 MOSFETs of the array, powered or not. The readout is
+now 156:
+
+- Each port is the plan's two-inverter limiter per side: the filter into a low-Vt inverter (4/0.15 and
+  8/0.35 um) biased at the replica's trip point, then a second inverter of the same sizes, AC-coupled through
+  50 fF and 46 kohm and biased at the same trip point, which drives the mixer. The third and fourth stages and
+  the cross-coupled latches are gone (10 MOSFETs a port, was 26). The filters, the coupling capacitors, the
+  5.4 kohm returns and the replica are unchanged.
+- The test mux is a two-level tree of low-Vt nfet switches (32/0.15 um), with en on the second-level gates, so
+  every channel passes two switches (16 MOSFETs, was 44). The detector levels stay below 0.4 V, where an nfet
+  alone conducts well at every corner.
+- One test switch per element powers both of its ports (36 MOSFETs, was 72 with one per port), and the spare
+  mixer is gone.
+
+The production-test readout's accuracy (row 5) is still open and is not judged by this change.

@@ -284,16 +284,24 @@ and -28.0 degrees at 70 mV, test off), but its 1.72 us read sequence in test mod
 3000 s limit on a machine shared with other runs, where the same-length `system` run took 53.7 CPU-minutes.
 No production-test figure came from this run.
 
-## Test-mode runs cost more than the budget allows (open)
+## Test-mode runs cost more than the budget allows
 The runs that read the detectors (`system` and the production test's read sequence, 1.72 us each) cost about
-52 CPU-minutes each at tt on this machine, where the same deck of the first circuit costs about 35, and they
-are twelve of the CI run's runs. Short runs of the system deck (the first 120 ns at tt, schematic, decks
-outside the repository) took 222 CPU-s for the first circuit and 309 CPU-s for the changed design; leaving the
-spare ports unpowered in test took it to 275 CPU-s, which is now in the design. None of these moved it by more
-than 15%: the line segments' inductance shrunk to 1 pH (263 CPU-s), the ports fed from vdd without their header
-(298), the ports' 100 kohm returns instead of 5.4 kohm (290), reltol 2e-3 (277), trtol 20 (323), Gear
-integration (409), and 40 fF on every line node (379). The time step in these runs is set by the limiters' edges
-(about 7.6 ps on average), so the saving has to come from a readout with fewer devices and edges.
+52 CPU-minutes each at tt on this machine. The first explanation, that the limiters' edges set the time step,
+was wrong. Short runs of the system deck at tt (the first 160 to 250 ns, schematic, decks outside the
+repository, commit 05ee5df) showed two causes:
+- The deck with the ports off took as many time points as with them on (44.9 against 45.8 thousand in 250 ns),
+  but with the readout's cells replaced by their input capacitors the same 160 ns took 35 CPU-s against 338.
+  ngspice spends about 6 us per MOSFET and Newton iteration, powered or not, and the readout held 356 of the
+  446 MOSFETs. The readout is now 156 MOSFETs (see the changes to the plan).
+- With the sequencer's co-simulation removed the same 160 ns took 21.0 instead of 32.4 thousand time points,
+  69 instead of 130 thousand iterations and 134 instead of 338 CPU-s. A single XSPICE adc_bridge with nothing
+  behind it cost as much as the whole co-simulation (31.0 thousand points), and stopping the clock changed
+  nothing, so the event-driven machinery itself is the cost, not the sequencer's edges. The sequencer's
+  inputs come from the tester alone, so its outputs are now found once in Icarus (benches/seq_replay.py) and
+  replayed as sources ahead of the kit's output buffers.
+Tried first, each on that 160 ns deck: reltol 3e-3 (241 CPU-s, but only 6% off the step-check deck, which has
+no co-simulation), trtol 20 and itl4 40 (no change at all), chgtol 1e-13 with trtol 20 (275), abstol 1e-9 with
+vntol 1e-4 (333), bypass (14% off a 250 ns run in test mode), and the Sparse solver instead of KLU (8% slower).
 
 ## Locking range below 2% with 295 ohm coupling halves
 The lock-range bench at fast on the merged array (coupling halves of 2.85/1.325 um, 295 ohm each at tt) held
