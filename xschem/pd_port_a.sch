@@ -301,3 +301,11 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -60 260 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -525 -200 0 0 {name=l26 sig_type=std_logic lab=cin_p}
+C {devices/lab_wire.sym} -380 -200 0 0 {name=l27 sig_type=std_logic lab=lim_p}
+C {devices/lab_wire.sym} -270 -200 0 0 {name=l28 sig_type=std_logic lab=s1p}
+C {devices/lab_wire.sym} -125 -200 0 0 {name=l29 sig_type=std_logic lab=acp}
+C {devices/lab_wire.sym} -525 200 0 0 {name=l30 sig_type=std_logic lab=cin_n}
+C {devices/lab_wire.sym} -380 200 0 0 {name=l31 sig_type=std_logic lab=lim_n}
+C {devices/lab_wire.sym} -270 200 0 0 {name=l32 sig_type=std_logic lab=s1n}
+C {devices/lab_wire.sym} -125 200 0 0 {name=l33 sig_type=std_logic lab=acn}

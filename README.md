@@ -6,7 +6,7 @@ progression across the four outputs while all four stay locked. Each element is 
 pair with an NMOS tail, tuned by inversion-mode nfet_01v8 varactors, and carries a split detune varactor so
 that the common-mode part of the outer detuning moves all four elements alike. A resistive res_high_po
 network couples neighbours, a source follower drives each output, a quadrature passive-mixer detector reads
-each adjacent pair, and a transmission-gate mux brings one detector at a time to the test pin under a
+each adjacent pair, and a tree of nfet switches brings one detector at a time to the test pin under a
 SystemVerilog test sequencer.
 
 ```
@@ -128,7 +128,7 @@ readout with fewer devices and edges.
 
 | command | what it does |
 |---|---|
-| `make bench BENCH=system CORNER=tt` | the main job: the whole circuit at tt with the sequencer, ending with a table of the four outputs' phases in each state, the common frequency, each mux read against its detector and the supply power |
+| `make bench BENCH=system CORNER=tt` | the main job: the whole circuit at tt with the sequencer's outputs replayed from the RTL in Icarus, ending with a table of the four outputs' phases in each state, the common frequency, each mux read against its detector and the supply power |
 | `make bench BENCH=steer CORNER=slow` | any other array bench at one corner; the figures are in `build/bench/BENCH/` |
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
 | `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test) |
@@ -146,10 +146,10 @@ what is not met or not built yet, each with its reason.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: vco_core, vco_buf, bias and test_switch drawn by hand; pd_port_a, pd_port_b, pd_mix and tmux written by the scripts beside them |
-| `spice/` | the inductor model, the element and the top level, and the sequencer's co-simulation wrapper |
+| `xschem/` | leaf cells, each drawn by hand: vco_core, vco_buf, bias, test_switch, pd_port_a, pd_port_b, pd_mix and tmux |
+| `spice/` | the inductor model, the element and the top level, and the sequencer's co-simulation wrapper (used by the block bench `seq_drive`) |
 | `rtl/` | the test sequencer |
-| `benches/` | the array benches, the block benches and their sources |
+| `benches/` | the array benches, the block benches and their sources, and the sequencer replay that `make` writes to `build/seq_replay.inc` |
 | `ebesync/` | phase and lock measurement, and the search benches |
 | `tests/` | unit tests of the measurement, and the sequencer's testbench |
 | `doc/` | design review table and design failures |
