@@ -44,11 +44,11 @@ Rtp tp 0 1meg
 .control
 set num_threads=1
 option klu
-tran 8p 120n 0 8p
+tran 8p 260n 0 8p
 meas tran i_off avg i(vsupply) from=20n to=55n
 meas tran vport_off max v(vp1) from=20n to=55n
 meas tran out_off max v(lo1p) from=20n to=55n
-meas tran i_test avg i(vsupply) from=100n to=120n
+meas tran i_test avg i(vsupply) from=220n to=260n
 let off_ua = -i_off*1e6
 let test_ma = -i_test*1e3
 print off_ua

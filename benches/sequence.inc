@@ -13,8 +13,10 @@ xbuf_sample asample vssi vssi vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_done adone vssi vssi vdd vdd done sky130_fd_sc_hd__buf_2
 
 Vtune vtunex 0 0.9
-Vdet1 vdet1x 0 pwl(0 {vdetc} {t_det2} {vdetc} {t_det2+1n} {vdetc+dv_state} {t_det3} {vdetc+dv_state} {t_det3+1n} {vdetc-dv_state})
-Vdet4 vdet4x 0 pwl(0 {vdetc} {t_det2} {vdetc} {t_det2+1n} {vdetc-dv_state} {t_det3} {vdetc-dv_state} {t_det3+1n} {vdetc+dv_state})
+* Detune steps as smooth edges about 1 ns long. As a PWL the minus state's step stopped the transient with
+* 'timestep too small' at tt, slow and fast; 2 ns ramps and a step moved by 3 ns stopped it at tt too.
+Bdet1 vdet1x 0 V={vdetc}+{dv_state}*(0.5+0.5*tanh((time-(t_det2+0.5n))/0.25n))-2*{dv_state}*(0.5+0.5*tanh((time-(t_det3+0.5n))/0.25n))
+Bdet4 vdet4x 0 V={vdetc}-{dv_state}*(0.5+0.5*tanh((time-(t_det2+0.5n))/0.25n))+2*{dv_state}*(0.5+0.5*tanh((time-(t_det3+0.5n))/0.25n))
 
 Csample sample 0 100f
 Cdone done 0 100f

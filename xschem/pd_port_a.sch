@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {A port: RC low-pass ahead of a two-inverter limiter, one per side} -700 -460 0 0 0.4 0.4 {}
-T {coupling 60x60 MIM, 7.2 pF: about 33x the filter C,
-so the follower's DC level never reaches the limiter} -760 -290 0 0 0.2 0.2 {}
-T {5.4 kohm return to trip: onto 7.2 pF the input
-settles in about 40 ns after test_en} -640 -100 0 0 0.2 0.2 {}
+T {coupling 25x25 MIM, 1.3 pF: its reactance is a tenth
+of the filter's, and it drops only the follower's DC level} -760 -290 0 0 0.2 0.2 {}
+T {5.4 kohm return to trip: the input follows trip
+within 7 ns, so a step at the follower never reaches the limiter} -640 -100 0 0 0.2 0.2 {}
 T {filter 5.73/4 with 9.77x9.77 MIM:
 wRC = 1 at 2.44 GHz with the gate} -500 -300 0 0 0.2 0.2 {}
 T {first inverter, LVT 4/0.15 and 8/0.35:
@@ -17,8 +17,9 @@ T {AC coupling 96 fF into 46 kohm:
 the second stage sits at trip too} -240 -300 0 0 0.2 0.2 {}
 T {second inverter, same sizes:
 drives about 25 fF of mixer gates} -110 -420 0 0 0.2 0.2 {}
-T {replica at a quarter size,
-bypassed by 7.2 pF} 120 -420 0 0 0.2 0.2 {}
+T {replica at a quarter size, its 7.2 pF bypass split
+60x28 to vdd and 60x32 to vss: trip starts at its
+share of the port supply when test_en rises} 120 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -340 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 -60 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -700 -200 0 0 {name=p3 lab=inp}
@@ -64,9 +65,13 @@ N 160 -260 160 -200 {lab=trip}
 N 160 -200 160 -140 {lab=trip}
 N 160 -200 200 -200 {lab=trip}
 N 200 -200 280 -200 {lab=trip}
+N 280 -200 360 -200 {lab=trip}
+N 360 -230 360 -200 {lab=trip}
+N 200 -340 360 -340 {lab=vdd}
+N 360 -340 360 -290 {lab=vdd}
 N 280 -140 280 -60 {lab=vss}
 C {devices/lab_wire.sym} 250 -200 0 0 {name=l1 sig_type=std_logic lab=trip}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -200 1 0 {name=CCP model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -200 1 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -540 -140 2 0 {name=RBP
 W=0.35
 L=4.5
@@ -183,7 +188,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 200 -140 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -170 0 0 {name=CBYP model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -170 0 0 {name=CBYP model=cap_mim_m3_1 W=60 L=32 MF=1 spiceprefix=X}
 N -700 60 -300 60 {lab=vdd}
 N -300 60 -60 60 {lab=vdd}
 N -700 340 -300 340 {lab=vss}
@@ -214,7 +219,7 @@ N -60 110 -60 60 {lab=vdd}
 N -60 290 -60 340 {lab=vss}
 C {devices/lab_pin.sym} -700 60 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 340 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 200 1 0 {name=CCN model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 200 1 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -540 260 2 0 {name=RBN
 W=0.35
 L=4.5
@@ -309,3 +314,4 @@ C {devices/lab_wire.sym} -525 200 0 0 {name=l30 sig_type=std_logic lab=cin_n}
 C {devices/lab_wire.sym} -380 200 0 0 {name=l31 sig_type=std_logic lab=lim_n}
 C {devices/lab_wire.sym} -270 200 0 0 {name=l32 sig_type=std_logic lab=s1n}
 C {devices/lab_wire.sym} -125 200 0 0 {name=l33 sig_type=std_logic lab=acn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -260 0 0 {name=CBYT model=cap_mim_m3_1 W=60 L=28 MF=1 spiceprefix=X}

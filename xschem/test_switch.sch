@@ -7,8 +7,8 @@ E {}
 T {test enable: the ports run only with en and test_en both high} -200 -320 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 400 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -160 -20 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} -160 200 0 0 {name=p4 lab=test_en}
+C {devices/ipin.sym} -360 -20 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -360 200 0 0 {name=p4 lab=test_en}
 C {devices/iopin.sym} 420 100 0 0 {name=p5 lab=vport}
 C {devices/iopin.sym} 620 100 0 0 {name=p6 lab=lop}
 C {devices/iopin.sym} 720 100 0 0 {name=p7 lab=lon}
@@ -86,15 +86,15 @@ N 20 -40 180 -40 {lab=off}
 N 20 -40 20 30 {lab=off}
 N 20 90 20 170 {lab=stack}
 N 20 230 20 400 {lab=vss}
-N -160 -20 -80 -20 {lab=en}
-N -80 -100 -80 60 {lab=en}
-N -80 -100 -20 -100 {lab=en}
-N -80 60 -20 60 {lab=en}
-N -160 200 -20 200 {lab=test_en}
-N -120 200 -120 -160 {lab=test_en}
-N -120 -160 120 -160 {lab=test_en}
-N 120 -160 120 -100 {lab=test_en}
-N 120 -100 140 -100 {lab=test_en}
+N -160 -20 -80 -20 {lab=enf}
+N -80 -100 -80 60 {lab=enf}
+N -80 -100 -20 -100 {lab=enf}
+N -80 60 -20 60 {lab=enf}
+N -160 200 -20 200 {lab=testf}
+N -120 200 -120 -160 {lab=testf}
+N -120 -160 120 -160 {lab=testf}
+N 120 -160 120 -100 {lab=testf}
+N 120 -100 140 -100 {lab=testf}
 C {devices/lab_wire.sym} 100 -40 0 0 {name=l5 sig_type=std_logic lab=off}
 T {header for one element's A and B ports} 340 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MH
@@ -206,3 +206,29 @@ N 760 300 760 200 {lab=off}
 N 760 200 780 200 {lab=off}
 N 860 300 860 200 {lab=off}
 N 860 200 880 200 {lab=off}
+T {input RC on en and test_en, 3.5/0.35 into 14x14 MIM (about 1.5 ns):
+the gates follow the local ground's ripple, not the tester's} -400 300 0 0 0.3 0.3 {}
+N -360 -20 -290 -20 {lab=en}
+N -230 -20 -160 -20 {lab=enf}
+N -200 -20 -200 10 {lab=enf}
+N -360 200 -290 200 {lab=test_en}
+N -230 200 -160 200 {lab=testf}
+N -200 200 -200 230 {lab=testf}
+C {sky130_fd_pr/res_high_po.sym} -260 -20 1 0 {name=REN
+W=0.35
+L=3.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -260 -40 0 0 {name=lREN sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 40 0 0 {name=CEN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 70 0 0 {name=lCEN sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -260 200 1 0 {name=RTE
+W=0.35
+L=3.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -260 180 0 0 {name=lRTE sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 260 0 0 {name=CTE model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 290 0 0 {name=lCTE sig_type=std_logic lab=vss}

@@ -80,3 +80,12 @@ now 156:
   mixer is gone.
 
 The production-test readout's accuracy (row 5) is still open and is not judged by this change.
+
+## Ports that power up within the ratings
+With en and test_en rising together, the followers' outputs fall by about half a volt as their sinks turn on,
+and the 7.2 pF coupling capacitors carried that step below ground at the limiter inputs while the port supply
+was already up. Each port now couples through 25x25 MIM (1.3 pF), so its input follows the trip node within
+7 ns, and its replica's 7.2 pF bypass is split between the port supply (60x28) and ground (60x32), so the trip
+node starts at its share of the supply instead of charging from zero. The test switch takes en and test_en
+through 3.5/0.35 res_high_po into 14x14 MIM to its local ground, so its gates follow the chip's ground ripple
+rather than the tester's level. `stress` judges all three.

@@ -221,12 +221,15 @@ the same bench gives 8.647 mA in standby against 8.487 mA of parked tails, a mar
 with ibias removed; 0.847 mA and 0.037 uA at slow, 0.834 mA and 0.59 uA at fast. With the ports in, the bench at
 fast did not finish in 8 minutes and was stopped, while the copy without them takes under a minute there.
 
-## Detector port limiter above the rating at fast (open)
+## Detector port limiter above the rating at fast
 The stress bench reads 2.034 V of |Vgd| at fast in the B port's limiter latch (xportb.xmnx3p), whose nodes
 overshoot the rails by about 55 mV at the edges, against 1.98 V. The same device is the worst at tt (1.894 V)
 and slow (1.700 V). In the core the largest figure is 1.977 V at fast, the parking PMOS's gate with en low
 (the on-chip supply), and in the followers 1.718 V (stress at tt, slow and fast, schematic, signoff sim, commits
 5bb6f66 and fde6b85).
+
+That latch went with the leaner readout; the two-inverter port's own overstress is the entry "Limiter input
+below ground at power-up".
 
 ## Varactor gate bias made in each core
 The first MIM-coupled core made its varactor gate bias in each core, from a 0.5/1.3 um device on the tail rail
@@ -370,3 +373,30 @@ to move as soon as sel0 passes the switch threshold, so the reads of channels 0 
 off (seq_drive at tt, schematic, signoff sim, commit 7986c4f). The bench now reads tp in the middle of each
 sample pulse, where the tester reads it and where the system bench judges its reads, and gives 9 reads with a
 worst error of 0.109% at tt, slow and fast.
+
+## Limiter input below ground at power-up
+With the leaner readout the stress bench read 2.054 V at tt and 2.041 at fast, |Vgs| of the A port's first
+limiter pfet, and 1.920 at slow (stress, schematic, signoff sim, commit 629e7e4). The bench raises en with
+test_en already high. Each follower's output falls from about 1.5 V (sink off) to about 1.0 V as its sink turns
+on, and the 7.2 pF coupling capacitors carried that step onto the port's input and, through the 5.4 kohm
+returns, onto the trip node, whose replica had only begun to charge its 7.2 pF bypass. The limiter input sat at
+-0.27 to -0.55 V for some 50 ns with the port supply already at 1.78 V (diagnostic copy of the stress deck at tt).
+Splitting the bypass alone (60x28 to the port supply, 60x32 to ground) made trip start at 0.83 V, but the
+follower's step still pulled it down to 0.39 V and the pfet saw 2.26 V. With 25x25 coupling capacitors as well
+(1.3 pF, still a tenth of the filter's impedance at 2.44 GHz) the input follows trip within 7 ns and the ports
+read 1.776 V at tt and 1.919 at fast.
+
+That left the test switch's NAND at fast: 1.984 V |Vgd| on the test_en pfet, because the tester holds test_en at
+1.98 V against the board while the chip's ground moves by a few mV through the package. A 3.5/0.35 res_high_po
+into a 14x14 MIM to the local ground on each of en and test_en makes the gates follow that ripple. The element
+now reads 1.8005 V at tt, 1.6325 at slow and 1.9797 at fast (stress, schematic, signoff sim, design of this
+entry). The ports' quadrature moved from 88.26 to 87.37 degrees and pd_law_array's worst error from 4.71 to 4.91
+degrees at tt (pd_duty and pd_law_array, schematic, before and after).
+
+## Timestep too small at the minus state's detune step
+With the sequencer replayed as PWL sources, the system and production-test transients stopped at 1.16 us, the
+start of the minus state's detune step, with 'timestep too small' at tt, slow and fast (system at each corner,
+prodtest at slow for 40 degrees, schematic). The plus state's step at 620 ns passed. More Newton iterations
+(itl4 25 and 100), a 2 ns ramp and a step moved by 3 ns all stopped at the step's first corner at tt. The
+outer detune lines are now behavioural sources with tanh edges about 1 ns long, which set no breakpoint, and the
+system run at tt completes (286 CPU-seconds on the design machine).
