@@ -59,10 +59,10 @@ what is not met, with its best figure.
 | start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.998, 60 | | `startup`, 147f244 |
 | spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 2.10 | | | `uniform`, 147f244 |
 | mean step of the uniform run, 16 samples | 27 to 33 deg | 29.5 to 31.4 | | | `uniform`, 147f244 |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, test mode, lines at both ends | at most 1.98 V (own, not met) | 2.050 | 1.877 | 2.039 | `stress`, c661df1 (the A detector port's first limiter device) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, test mode, lines at both ends | at most 1.98 V (own) | 1.801 | 1.633 | 1.980 | `stress`, 6bcd712 (the test switch's NAND at tt and fast) |
 | standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 0b006ee (fast at e9fd05f) |
 | current with ibias removed | at most 10 uA (own) | 0.047 | 0.037 | 0.596 | `standby`, as above |
-| supply power, locked and steered | at most 72 mW (tt) | 55.7 | | | `system`, 21988cb (first core, test mode) |
+| supply power, locked and steered, test mode | at most 72 mW (tt) | 49.38 | 36.21 | 66.05 | `system`, 6bcd712 |
 
 At the locking-range crossing (ss, 1.62 V, 85 C, res and cap high) the array held 2.097% with an unlocked
 state at 2.150% (`lockrange` through `benches/crossings.toml`, cc52137). At 30 degrees with no mismatch and
@@ -72,32 +72,44 @@ production-test rows are still open; their causes are in `doc/failures.md`. Revi
 shared gate bias after off, the noise of vg and of the tap resistors, and the ports' lead after test_en) are in
 `doc/design_review.rst` and stand in the pending list.
 
-The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (the first core with its
-cross capacitors and the test switch, commit 21988cb; the outer detune of 0.07 V gave about 30 degrees there):
+The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (schematic, commit
+6bcd712; the outer detune of 0.07 V gives about 16.5 degrees a step on this core):
 
 ```
 state    out1     out2     out3     out4     f (GHz)   locked
-zero       0.00    -0.00    -0.00    -0.00     2.3959     4/4
-plus       0.00   -28.48   -60.41   -88.39     2.4075     4/4
-minus      0.00    27.97    59.86    88.33     2.4074     4/4
+zero       0.00     0.01     0.01     0.01     2.6118     4/4
+plus       0.00   -16.53   -32.71   -49.87     2.6163     4/4
+minus      0.00    17.10    33.21    49.68     2.6160     4/4
+phases in degrees against out1, over the last 50 ns of each state's reads
 
 read  state  channel  tp (V)    detector (V)  error (%)
-1     zero   PD12     0.17691   0.17693       0.0084
-...
-supply power 55.71 mW, from the first start to the end of the run
+1     zero   PD12     0.14153   0.14154       0.0087
+2     zero   PD23     0.14155   0.14155       0.0047
+3     zero   PD34     0.14221   0.14221       0.0009
+4     plus   PD12     0.11412   0.11412       0.0001
+5     plus   PD23     0.11424   0.11424       0.0023
+6     plus   PD34     0.11286   0.11285       0.0035
+7     minus  PD12     0.16998   0.16998       0.0006
+8     minus  PD23     0.16854   0.16854       0.0002
+9     minus  PD34     0.17048   0.17048       0.0018
+
+supply power 49.38 mW, from the first start to the end of the run
 ```
 
-It took 3222 CPU-seconds (54 minutes) on one core of the design machine.
+It took 335 CPU-seconds (5.6 minutes) on one core of the design machine.
 
 The array benches run with a 12 ps maximum time step. Halving it to 6 ps moved no step by more than 0.145
 degrees and the frequency by 0.197% (`stepcheck` at tt, schematic, test off, at 0.1 V of outer detune, commit
 7e1ee46). A 16 ps step moved them by 0.24 degrees and 0.35% against 8 ps, too much. Trapezoidal integration
 reads an oscillator slightly slow, so the frequencies printed are about 0.2% below those of a fine step.
 
-Outside test (en high, test_en low) the test switches, detector ports, mixers and mux draw 0.0015 uA at tt,
-0.26 uA at fast and 0.00005 uA at slow, and 11.7, 19.3 and 7.7 mA in test (`port_off`, schematic, commit
-00ccaf2, one switch per element). Turning test on moved the steps at 70 mV of outer detune by at most 0.07
-degrees (a production-test trial with test off against `system` in test mode, tt, schematic).
+Outside test (en high, test_en low) the test switches, detector ports, mixers and mux draw 0.00006 uA at tt,
+0.002 uA at fast and 0.00003 uA at slow, and 8.13, 14.76 and 2.71 mA in test, read 160 ns after test_en rises
+(`port_off`, schematic, commit 6bcd712). The fast corner's figure is above the plan's 10 mA budget (pending row
+detector.current_ma). The element's largest device voltage at fast, 1.9797 V, is the test switch's NAND, whose
+gates take en and test_en through an RC to the local ground. An earlier check with the first ports found that
+turning test on moved the steps at 70 mV of outer detune by at most 0.07 degrees (a production-test trial with
+test off against `system` in test mode, tt, schematic); it has not been repeated on the present ports.
 
 ## Simulation cost
 
