@@ -14,8 +14,8 @@ Rinp srcp_x srcp 150
 Rinn srcn_x srcn 150
 
 * ports and their mixer, out loaded by the wire and the test mux into the tester pin
-Xa vdd 0 srcp srcn lop lon pd_port_a
-Xb vdd 0 srcp srcn sigp sign pd_port_b
+Xa vdd 0 srcp srcn lop lon 0 pd_port_a
+Xb vdd 0 srcp srcn sigp sign 0 pd_port_b
 Xm 0 lop lon sigp sign out pd_mix
 Cwire out 0 30f
 Rmux out pin 850

@@ -21,8 +21,8 @@ Rin2p src2p_x src2p 150
 Rin2n src2n_x src2n 150
 
 * PD12: B port of element 1, A port of element 2
-Xb1 vdd 0 src1p src1n sigp sign pd_port_b
-Xa2 vdd 0 src2p src2n lop lon pd_port_a
+Xb1 vdd 0 src1p src1n sigp sign 0 pd_port_b
+Xa2 vdd 0 src2p src2n lop lon 0 pd_port_a
 Xm 0 lop lon sigp sign out pd_mix
 
 * wire, test mux and tester pin

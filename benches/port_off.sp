@@ -16,18 +16,18 @@ Rinp srcp_x srcp 150
 Rinn srcn_x srcn 150
 
 * switches and ports of four elements
-xs1 vdd 0 en test_en vp1 lo1p lo1n sig1p sig1n test_switch
-xa1 vp1 0 srcp srcn lo1p lo1n pd_port_a
-xb1 vp1 0 srcp srcn sig1p sig1n pd_port_b
-xs2 vdd 0 en test_en vp2 lo2p lo2n sig2p sig2n test_switch
-xa2 vp2 0 srcp srcn lo2p lo2n pd_port_a
-xb2 vp2 0 srcp srcn sig2p sig2n pd_port_b
-xs3 vdd 0 en test_en vp3 lo3p lo3n sig3p sig3n test_switch
-xa3 vp3 0 srcp srcn lo3p lo3n pd_port_a
-xb3 vp3 0 srcp srcn sig3p sig3n pd_port_b
-xs4 vdd 0 en test_en vp4 lo4p lo4n sig4p sig4n test_switch
-xa4 vp4 0 srcp srcn lo4p lo4n pd_port_a
-xb4 vp4 0 srcp srcn sig4p sig4n pd_port_b
+xs1 vdd 0 en test_en vp1 lo1p lo1n sig1p sig1n hold1 test_switch
+xa1 vp1 0 srcp srcn lo1p lo1n hold1 pd_port_a
+xb1 vp1 0 srcp srcn sig1p sig1n hold1 pd_port_b
+xs2 vdd 0 en test_en vp2 lo2p lo2n sig2p sig2n hold2 test_switch
+xa2 vp2 0 srcp srcn lo2p lo2n hold2 pd_port_a
+xb2 vp2 0 srcp srcn sig2p sig2n hold2 pd_port_b
+xs3 vdd 0 en test_en vp3 lo3p lo3n sig3p sig3n hold3 test_switch
+xa3 vp3 0 srcp srcn lo3p lo3n hold3 pd_port_a
+xb3 vp3 0 srcp srcn sig3p sig3n hold3 pd_port_b
+xs4 vdd 0 en test_en vp4 lo4p lo4n sig4p sig4n hold4 test_switch
+xa4 vp4 0 srcp srcn lo4p lo4n hold4 pd_port_a
+xb4 vp4 0 srcp srcn sig4p sig4n hold4 pd_port_b
 
 * mixers as in the array, and the mux with its enable low
 xm12 0 lo2p lo2n sig1p sig1n pd12 pd_mix

@@ -13,7 +13,9 @@ and run folders at tt, slow and fast found D1 to D4, and its `tune` waveforms sh
 device ratings that answer them were read once more by a reader who had no part in them (M1 to M4). The changed
 design (MIM-coupled varactors with a shared gate bias, links without cross capacitors, tap resistors and
 bypasses, the test switch, standby and off) was read by one more reader who had no part in it, who worked
-cases with short decks on the schematics (V1 to V4). The table keeps each fault with the test or run that covers
+cases with short decks on the schematics (V1 to V4). The leaner readout and the test enable were read by
+one more reader who had no part in them, at the commit before the ports' power-up change, with short decks and
+the block benches on the schematics (N1 to N4). The table keeps each fault with the test or run that covers
 it. "Open" in the last column means the covering run exists but does not yet pass, or has
 not been run at the corner that matters; the pending list carries those items.
 
@@ -317,4 +319,45 @@ not been run at the corner that matters; the pending list carries those items.
        of at least 1 us (the readout's redesign).
      - Open: a port pair with test_en rising at t0, offset and duty at t0 + 300 ns at slow and tt; `system`
        with test_en raised at the first start (not built).
-
+   * - N1
+     - At slow the two-inverter limiter does not limit at the array's follower level (0.23 V a side): the A
+       port's first stage swings 0.06 to 0.68 V about a 0.81 V trip, its output peaks at 0.83 V on a 1.60 V
+       supply, and the duties at vport/2 are 13% (A) and 21% (B). `pd_law_array` at slow reads 46.7 degrees
+       worst and `pd_law` 13.7. The replica (1/0.15 and 2/0.35, one finger each) trips 19, 28 and 8 mV above
+       the limiter's own inverter at tt, slow and fast; a full-size replica alone raised the slow duties only
+       to 27 and 31%.
+     - breaks row 5 at slow
+     - Not yet: gain at slow ahead of the mixer gates (a third inverter, or a weak cross-coupled pair on the
+       second stage) and a replica of the inverter's own finger geometry.
+     - Open: `prodtest` at slow reads 21.3, 34.5 and 41.8 degrees for 20, 30 and 40 (schematic, commit
+       6bcd712); `pd_duty` at the array's amplitude is not built.
+   * - N2
+     - With test off the ports' nodes had no DC path, so the followers' step at en (1.70 V to about 1.0 V)
+       left trip at -0.40 V and the limiter inputs near -0.70 V at fast. test_en raised 58 ns after en then put
+       2.60 V on the A port's first pfet at fast (2.43 V at tt), and en raised with test_en high 2.42 V.
+       `stress` judged only settled windows.
+     - ratings, on every test entry
+     - 1.3 pF coupling capacitors, the replica's bypass split between the port supply and ground, trip and
+       vport held at vss outside test, and the header's gate falling over about 50 ns (Changes to the plan,
+       "Ports that power up within the ratings").
+     - `stress` runs en up with test off, test_en up 58 ns later, en down and up again with test_en high, then
+       the line cases, and judges the whole run: 1.828 V at tt, 1.939 at slow, 2.017 at fast (schematic). Open
+       at fast, where the local supply itself rings to 2.00 V after each en edge (pending row ratings).
+   * - N3
+     - Each port's lag falls by 4 to 7 ps from 0.7 to 1.3 of the nominal input, so an A port at 0.7 against a B
+       port at 1.3 is skewed by +6.2, +5.5 and +5.3 ps at tt, slow and fast (-6.0, -5.8, -5.5 the other way),
+       against 1.7 ps. The quadrature at the nominal level is 88.9, 90.8 and 87.1 degrees; a 0.04 V common-mode
+       second harmonic moves it by up to 1.5 degrees at fast.
+     - row 5 budget lines for quadrature and skew
+     - Not yet: a first stage that saturates at 0.7 of nominal (with N1), or A and B drives matched through
+       wRC at the corner's R and C.
+     - Open: `pd_duty` at 0.7 and 1.3 of nominal in both orders, with and without the second harmonic (not
+       built); pending rows pd_duty.quad_deg and pd_duty.skew_ps.
+   * - N4
+     - ent is en buffered in the bias cell and does not depend on ibias, so with ibias removed and en and
+       test_en high the test switch keeps the ports powered: 2.13 mA an element at fast, about 8.5 mA for
+       four, against 10 uA off.
+     - the off row, for a tester that leaves en and test_en high
+     - Not yet: the bias cell's boff term in the test switch, or en low stated as part of off.
+     - Open: `standby` with en and test_en high through the ibias-removed phase (not built; pending row
+       off_test_en).

@@ -19,11 +19,16 @@ ROOT = Path.cwd()
 THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 ELEMENT_LINE = re.compile(r"^x1\s.*\selement\s*$", re.IGNORECASE)
 
-# (tune, detune) of each case, each level held for LEVEL; the last SETTLED of a level is judged
+# (tune, detune) of each case, each level held for LEVEL after FIRST; the whole run is judged, edges too
 CASES = [("0", "0"), ("0", "{vdd}"), ("{vtop}", "0"), ("{vtop}", "{vdd}")]
-FIRST, LEVEL, SETTLED = 80e-9, 40e-9, 25e-9
-# the operating point before en rises (t_en = 2 ns) is judged too, for the parked tails
-STANDBY = (0.0, 2e-9)
+FIRST, LEVEL = 300e-9, 40e-9
+
+# Enable edges ahead of the cases: en rises at t_en (2 ns) with test off, test_en follows once the followers
+# have settled, then en falls and rises again with test_en held high.
+T_TEST_ON, T_EN_OFF, T_EN_ON = 60e-9, 140e-9, 200e-9
+EDGE = 200e-12
+EN_LINE = "Ven enx 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})"
+TEST_LINE = "Vtest testx 0 {test_on*vdd}"
 
 
 @dataclass
@@ -200,6 +205,23 @@ def vector(node):
     return f"v({node})"
 
 
+def pulse_text(points):
+    return "pwl(" + " ".join(f"{time:.4g} {level}" for time, level in points) + ")"
+
+
+def sources():
+    """The element's sources with en and test_en driven through the enable edges."""
+    text = (ROOT / "benches" / "element_sources.inc").read_text()
+    en = pulse_text([(0, 0), (2e-9, 0), (2e-9 + EDGE, "{vdd}"), (T_EN_OFF, "{vdd}"), (T_EN_OFF + EDGE, 0),
+                     (T_EN_ON, 0), (T_EN_ON + EDGE, "{vdd}")])
+    test = pulse_text([(0, 0), (T_TEST_ON, 0), (T_TEST_ON + EDGE, "{vdd}")])
+    for old, new in ((EN_LINE, f"Ven enx 0 {en}"), (TEST_LINE, f"Vtest testx 0 {test}")):
+        if text.count(old) != 1:
+            raise phase.MeasurementError(f"benches/element_sources.inc no longer holds {old!r} once")
+        text = text.replace(old, new)
+    return text
+
+
 def deck_body(found):
     tune = [f"0 {CASES[0][0]}"]
     detune = [f"0 {CASES[0][1]}"]
@@ -213,9 +235,7 @@ def deck_body(found):
     names = " ".join(vector(node) for node in nodes_of(found))
     return f"""
 .param t_stop={stop:.4g} vtop='max(vdd, 1.8)'
-.include {ROOT}/benches/element_sources.inc
-* test mode, so the detector ports run and are judged too
-.param test_on=1
+{sources()}
 Vtune vtunex 0 pwl({' '.join(tune)})
 Vdet1 vdet1x 0 pwl({' '.join(detune)})
 .save {saves}
@@ -231,11 +251,7 @@ wrdata stress.txt {names}
 
 
 def windows():
-    found = [STANDBY]
-    for index in range(len(CASES)):
-        stop = FIRST + index * LEVEL
-        found.append((stop - SETTLED, stop))
-    return found
+    return [(0.0, FIRST + (len(CASES) - 1) * LEVEL)]
 
 
 def main():

@@ -3,9 +3,9 @@
 xcore vdd vss tp tn vtune vda vdb nb en lp ln rp rn vg vco_core
 xind tp tn vdd ind_diff
 xbuf vdd vss tp tn outp outn nb2 vco_buf
-xporta vport vss outp outn lop lon pd_port_a
-xportb vport vss outp outn sigp sign pd_port_b
-xtest vdd vss en test_en vport lop lon sigp sign test_switch
+xporta vport vss outp outn lop lon hold pd_port_a
+xportb vport vss outp outn sigp sign hold pd_port_b
+xtest vdd vss en test_en vport lop lon sigp sign hold test_switch
 
 * wire load estimates
 * tank: two 150 um runs on top metal to the inductor ports; outputs: 100 um to the ports

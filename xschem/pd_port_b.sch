@@ -315,3 +315,26 @@ C {devices/lab_wire.sym} -380 200 0 0 {name=l31 sig_type=std_logic lab=lim_n}
 C {devices/lab_wire.sym} -270 200 0 0 {name=l32 sig_type=std_logic lab=s1n}
 C {devices/lab_wire.sym} -125 200 0 0 {name=l33 sig_type=std_logic lab=acn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -260 0 0 {name=CBYT model=cap_mim_m3_1 W=60 L=28 MF=1 spiceprefix=X}
+C {devices/ipin.sym} 340 -140 0 0 {name=p7 lab=hold}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -140 0 0 {name=MHT
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -140 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 360 -200 440 -200 {lab=trip}
+N 440 -200 440 -170 {lab=trip}
+N 440 -110 440 -60 {lab=vss}
+N 280 -60 440 -60 {lab=vss}
+N 340 -140 400 -140 {lab=hold}
+T {4/0.15: trip held at vss outside test,
+so no step at en is left on the inputs} 460 -130 0 0 0.2 0.2 {}

@@ -400,3 +400,22 @@ prodtest at slow for 40 degrees, schematic). The plus state's step at 620 ns pas
 (itl4 25 and 100), a 2 ns ramp and a step moved by 3 ns all stopped at the step's first corner at tt. The
 outer detune lines are now behavioural sources with tanh edges about 1 ns long, which set no breakpoint, and the
 system run at tt completes (286 CPU-seconds on the design machine).
+
+## Ports overstressed at the test_en edge (open at fast)
+A review of the leaner readout (design review N2) found that `stress` judged only settled windows and held
+test_en high throughout. With test off the ports' nodes had no DC path, so the followers' step at en left the
+trip node and the limiter inputs below ground, and a later test_en put 2.60 V on the A port's first pfet at
+fast. `stress` now raises en with test off, test_en 58 ns later, then drops and raises en again with test_en
+high, and judges the whole run. On the ports of the previous entry that read 2.086 V at fast, at the A port's
+first stage 2 to 5 ns after test_en, and 2.22 V on a follower's sink after en rose with test_en high, because
+the port supply jumped and the split bypass pushed the undriven output up (diagnostic stress runs at fast).
+
+Three changes followed. A 4/0.15 nfet holds trip at vss and another holds vport at vss outside test. The
+NAND's en nfet is 0.42/4, so the header's gate falls over about 50 ns and vport ramps up while the inputs follow
+trip. The test_en nfet stays 2/0.15 at the bottom of the stack, because with both devices long the stack's
+middle node was kicked to 2.15 V by the test_en edge. `stress` then reads 1.828 V at tt, 1.939 at slow and
+2.017 at fast. What is left at fast is the supply: with the bench's package (0.2 ohm and 1 nH each side) and
+21.6 pF decap the local supply rings to 2.00 V after each en edge and ripples to 1.996 V when settled, so any
+device with the whole local supply across it reaches about 2.00 V. A further 72 pF damped by 5 ohm still left
+1.990 V (diagnostic copy of the stress deck at fast). This is the third attempt at the rating at fast; the
+figure stands in the pending list.
