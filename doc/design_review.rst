@@ -358,6 +358,8 @@ not been run at the corner that matters; the pending list carries those items.
        test_en high the test switch keeps the ports powered: 2.13 mA an element at fast, about 8.5 mA for
        four, against 10 uA off.
      - the off row, for a tester that leaves en and test_en high
-     - Not yet: the bias cell's boff term in the test switch, or en low stated as part of off.
-     - Open: `standby` with en and test_en high through the ibias-removed phase (not built; pending row
-       off_test_en).
+     - The bias cell's enb, which the cores and test switches take as en, is now a NOR of en's inverse and
+       boff, so removing ibias turns everything off as en low does.
+     - `standby` raises en halfway through the ibias-removed phase with test_en high and reads the off
+       current before and after: 0.045 and 0.015 uA at tt, 0.037 and 0.014 at slow, 0.054 and 0.355 at fast
+       (schematic). The bias cell of the review's commit reads 15.0 mA there at fast.

@@ -15,8 +15,9 @@ so a returning ibias still lifts the master and releases it.} -600 390 0 0 0.2 0
 T {sink rail: 50 uA into a 1.5/0.5 diode,
 30x into each 45/0.5 sink} 300 -220 0 0 0.2 0.2 {}
 T {holds the sinks off while en is low} 700 120 0 0 0.2 0.2 {}
-T {en buffered to enb, which turns the
-tails' parking PMOS off} 300 480 0 0 0.2 0.2 {}
+T {enb is en and not boff, a NOR of enx and boff:
+it turns the tails' parking PMOS off, and with ibias
+removed it falls, so the cores and ports are off as with en low} 300 480 0 0 0.2 0.2 {}
 T {varactor gate bias vg, shared by the four cores: about 6 uA
 into 110 kohm sets it about 0.6 V below vdd, bypassed to vdd;
 nothing flows once ibias is removed} -300 280 0 0 0.2 0.2 {}
@@ -84,8 +85,9 @@ N 500 330 500 350 {lab=enb}
 N 500 350 500 370 {lab=enb}
 N 500 350 580 350 {lab=enb}
 N 360 270 360 250 {lab=vdd}
-N 500 270 500 250 {lab=vdd}
-N 360 250 500 250 {lab=vdd}
+N 500 270 500 240 {lab=enp}
+N 360 250 360 180 {lab=vdd}
+N 360 180 500 180 {lab=vdd}
 N 360 430 360 450 {lab=vss}
 N 500 430 500 450 {lab=vss}
 N 360 450 500 450 {lab=vss}
@@ -257,9 +259,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 480 300 0 0 {name=MEP2
 L=0.15
-W=8
+W=16
 body=vdd
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -356,3 +358,39 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet3_01v8.sym} 480 210 0 0 {name=MEPB
+L=0.15
+W=16
+body=vdd
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 400 0 0 {name=MENB
+L=0.15
+W=4
+body=vss
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 210 0 0 {name=l30 sig_type=std_logic lab=boff}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l31 sig_type=std_logic lab=boff}
+N 580 350 660 350 {lab=enb}
+N 660 350 660 370 {lab=enb}
+N 660 430 660 450 {lab=vss}
+N 500 450 660 450 {lab=vss}

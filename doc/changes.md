@@ -89,3 +89,8 @@ was already up. Each port now couples through 25x25 MIM (1.3 pF), so its input f
 node starts at its share of the supply instead of charging from zero. The test switch takes en and test_en
 through 3.5/0.35 res_high_po into 14x14 MIM to its local ground, so its gates follow the chip's ground ripple
 rather than the tester's level. `stress` judges all three.
+
+## Off with en left high
+The bias cell's enb, which every core and test switch takes as its enable, is now en and not boff: a NOR of
+en's inverse and the bias-absent flag. With ibias removed the cores park and the ports lose their supply even
+if the tester leaves en and test_en high, so off means ibias removed whatever the logic pins do.

@@ -419,3 +419,9 @@ middle node was kicked to 2.15 V by the test_en edge. `stress` then reads 1.828 
 device with the whole local supply across it reaches about 2.00 V. A further 72 pF damped by 5 ohm still left
 1.990 V (diagnostic copy of the stress deck at fast). This is the third attempt at the rating at fast; the
 figure stands in the pending list.
+
+## Ports powered with ibias removed
+The standby bench held en low through the ibias-removed phase, so off was only ever read with en low. With en
+and test_en left high the test switches kept the ports powered: 15.0 mA at fast (standby with en raised in the
+off phase, schematic, on the bias cell before this change), against 10 uA. The bias cell's enable output now
+falls when boff rises, and the same run reads 0.355 uA.
