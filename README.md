@@ -41,31 +41,41 @@ SystemVerilog test sequencer.
 
 ## Results
 
-The design changed in this round (varactors behind MIM coupling capacitors with a shared gate bias, links
-without cross capacitors, a resistor and bypass at every varactor tap, 200 ohm coupling halves, a test-mode
-switch, standby and off), so the figures of the CI run at 97b6b72 no longer describe it. Every figure below
+The design has changed since the last completed CI run (97b6b72), so its figures no longer describe it. Every figure below
 comes from the schematic (no layout is drawn yet) in a design run of the bench named (`signoff sim ...
 --schematic`, one corner at a time, or 16 samples for `uniform`), at the commit given; the model is not built yet. `signoff/pending` lists
 what is not met, with its best figure.
 
 | figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
-| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 32.77 | 27.82 | 34.04 | `steer`, fb95d4e |
-| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.007 | 0.004 | 0.008 | `tune`, 147f244 |
-| locked frequency at vtune 0 V | at most 2.40 GHz | 2.276 | 2.221 | 2.326 | `tune`, 147f244 |
-| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.619 | 2.536 | 2.688 | `tune`, 147f244 |
-| locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt, slow) | 1.996 | 1.856 | 2.369 | `lockrange`, cc52137 (slow at fb95d4e) |
-| first unlocked stair level above it | within 5% above | 2.046 | 1.900 | 2.428 | `lockrange`, cc52137 (slow at fb95d4e) |
-| start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.998, 60 | | `startup`, 147f244 |
+| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 32.82 | 27.84 | 34.05 | `steer`, 6f11605 |
+| amplitude spread of the four outputs at that level, (max - min) / mean | stated | 3.77% | 2.63% | 12.40% | `steer`, 6f11605 |
+| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.006 | 0.004 | 0.008 | `tune`, 6f11605 |
+| locked frequency at vtune 0 V | at most 2.40 GHz | 2.276 | 2.222 | 2.326 | `tune`, 6f11605 |
+| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.619 | 2.537 | 2.688 | `tune`, 6f11605 |
+| locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt, slow) | 1.996 | 1.856 | 2.369 | `lockrange`, 6f11605 |
+| first unlocked stair level above it | within 5% above | 2.046 | 1.900 | 2.428 | `lockrange`, 6f11605 |
+| start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.999, 60 | | `startup`, 6f11605 |
 | spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 2.10 | | | `uniform`, 147f244 |
 | mean step of the uniform run, 16 samples | 27 to 33 deg | 29.5 to 31.4 | | | `uniform`, 147f244 |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element, test mode, lines at both ends | at most 1.98 V (own) | 1.801 | 1.633 | 1.980 | `stress`, 6bcd712 (the test switch's NAND at tt and fast) |
-| standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 0b006ee (fast at e9fd05f) |
-| current with ibias removed | at most 10 uA (own) | 0.047 | 0.037 | 0.596 | `standby`, as above |
-| supply power, locked and steered, test mode | at most 72 mW (tt) | 49.38 | 36.21 | 66.05 | `system`, 6bcd712 |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element through the en and test_en edges, lines at both ends | at most 1.98 V (own, not met at fast) | 1.828 | 1.937 | 2.017 | `stress`, 6f11605 |
+| standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 6f11605 |
+| current with ibias removed, en low or high | at most 10 uA (own) | 0.045 | 0.037 | 0.355 | `standby`, 6f11605 |
+| supply power, locked and steered, test mode | at most 72 mW (tt) | 49.38 | 36.21 | 66.05 | `system`, 6bcd712 (tt 49.38 at 15fc604) |
+| production test: worst \|read - transient\| over the pairs and both signs, for 20, 30 and 40 deg | at most 5 deg (not met at slow) | 1.53, 1.77, 1.69 | 21.3, 34.5, 41.8 | 2.00, 3.13, none | `prodtest`, 6bcd712 |
+| production test: worst \|step - target\| | at most 2 deg (not met at slow and fast) | 1.42, 1.04, 1.97 | 0.72, 1.14, 4.79 | 1.08, 3.08, none | `prodtest`, 6bcd712 |
 
-At the locking-range crossing (ss, 1.62 V, 85 C, res and cap high) the array held 2.097% with an unlocked
-state at 2.150% (`lockrange` through `benches/crossings.toml`, cc52137). At 30 degrees with no mismatch and
+At fast the array cannot be steered to 40 degrees (its reach there is 34), so the production test at 40 degrees
+has no figure at fast. `make crossings` ran `tune`, `startup` and `steer` at the three crossings of supply and
+temperature (schematic, commits 15fc604 and 6f11605, which differ only with ibias removed):
+
+| crossing | f at vtune 0 V, 1.8 V (GHz) | zero-detune step (deg) | t90, amplitude, lock | steering reach (deg) | amplitude spread (%) |
+|---|---|---|---|---|---|
+| ff, 1.62 V, 85 C | 2.290, 2.603 | 0.004 | 7.2 ns, 0.970 V, 55 ns | 33.2 | 3.9 |
+| ss, 1.62 V, -40 C, res and cap low | 2.310, 2.662 | 0.005 | 5.9 ns, 1.093 V, 55 ns | 38.2 | 7.9 |
+| ff, 1.98 V, 85 C, res and cap high | 2.239, 2.580 | 0.003 | 7.0 ns, 0.930 V, 60 ns | 46.7 | 9.0 |
+
+LOCKRANGE_CROSSING At 30 degrees with no mismatch and
 295 ohm halves the three steps agreed within 2.08 degrees at tt (-29.58, -30.36, -31.66 at 0.08 V of outer
 detune), 1.65 at slow and 0.92 at fast (diagnostic steady runs of the array, schematic, commit 2f30a7a). The
 production-test rows are still open; their causes are in `doc/failures.md`. Review findings V1 to V4 (the
@@ -105,36 +115,38 @@ reads an oscillator slightly slow, so the frequencies printed are about 0.2% bel
 
 Outside test (en high, test_en low) the test switches, detector ports, mixers and mux draw 0.00006 uA at tt,
 0.002 uA at fast and 0.00003 uA at slow, and 8.13, 14.76 and 2.71 mA in test, read 160 ns after test_en rises
-(`port_off`, schematic, commit 6bcd712). The fast corner's figure is above the plan's 10 mA budget (pending row
-detector.current_ma). The element's largest device voltage at fast, 1.9797 V, is the test switch's NAND, whose
-gates take en and test_en through an RC to the local ground. An earlier check with the first ports found that
+(`port_off`, schematic, commit 6bcd712; 8.15, 2.89 and 14.76 mA at 15fc604). The fast corner's figure is above
+the plan's 10 mA budget (pending row detector.current_ma). The ports power up within 1.98 V at tt and slow
+through every en and test_en edge that `stress` runs; at fast the local supply itself rings to 2.00 V after
+each en edge (pending row ratings; design failures, "Ports overstressed at the test_en edge"). An earlier check with the first ports found that
 turning test on moved the steps at 70 mV of outer detune by at most 0.07 degrees (a production-test trial with
 test off against `system` in test mode, tt, schematic); it has not been repeated on the present ports.
 
 ## Simulation cost
 
-The CI run at 97b6b72 took 2991 s of wall time and 345.6 CPU-minutes on the machine of that run. On this
-machine the same decks cost about twice as much CPU time (`tune` at tt: 4.3 CPU-minutes against 2.3), and the
-changed design more again in test mode. The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores,
-and it is not met (pending row ci_cost). No `.ci/run` of the changed design has completed yet, so no CI wall time or
-CPU-minutes are recorded for it; a schedule of the per-run figures below puts it near 145 minutes on 8 cores. CPU times per run at tt on the design machine (user plus system,
-`/usr/bin/time` around `signoff sim`, schematic, shared with other simulations):
+The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores for the whole `.ci/run`. The CI run at
+97b6b72 took 345.6 CPU-minutes and 2991 s, and a later one was stopped at its 7200 s limit; since then the
+readout has 156 MOSFETs instead of 356 (ngspice's time per Newton iteration follows the device count), and the
+sequencer's outputs are replayed from Icarus instead of co-simulated (an XSPICE bridge in the deck doubled the
+array's time points). CPU time per run on the design machine, user plus system, from `/usr/bin/time` around
+`signoff sim ... --schematic` with other runs sharing the cores, at commits 6bcd712 to 6f11605:
 
-| bench | runs per CI | CPU per run |
+| bench | runs per CI | CPU per run (min) |
 |---|---|---|
-| `prodtest`, search trials with test off, then a 1.72 us read sequence in test mode | 9 | about 4 min a trial, then about 50 min |
-| `system`, 1.72 us in test mode | 3 | 53.7 min (first core) |
-| `lockrange`, one element, then two stairs | 3 | about 30 min |
-| `steer`, 1.28 us with test off | 3 | about 18 min |
-| `tune`, two runs of 420 ns | 3 | about 19 min at 8 ps, less at 12 ps |
-| `uniform` | 16 mismatch samples at tt | 3.8 min a trial |
-| `startup` | 1 (slow) | 12.6 min |
-| `stress`, `standby` | 3 each | about 1 to 5 min |
+| `system`, 1.72 us in test mode | 3 | 5.6 at tt, slow and fast |
+| `prodtest`, up to three 240 ns trials with test off, then the 1.72 us read sequence | 9 | 6.2 to 7.9; 0.8 at fast for 40 deg, where the first trial is not locked |
+| `lockrange`, one element, then two stairs | 3 | 6.1 at tt |
+| `steer`, 1.28 us with test off | 3 | 3.5 |
+| `tune`, two runs of 420 ns | 3 | 2.5 |
+| `uniform`, 16 mismatch samples at tt | 16 | 0.8 a sample |
+| `startup` | 1 (slow) | 2.5 |
+| `stress`, 420 ns of one element | 3 | 0.4 |
+| `standby`, 64 us of the array at a 5 ns step | 3 | 0.2 |
+| `seq` | 1 | under 0.1 |
 
-The test-mode runs set the cost: the limiters' edges, not the maximum step, set their time step (227 thousand
-points in 1.72 us). What was tried to cheapen them is in `doc/failures.md`. The spare ports (element 1's A and
-element 4's B) are unpowered in test, which took 11% off a short system run. The rest has to come from a
-readout with fewer devices and edges.
+Summed, that is about 125 CPU-minutes, and the longest run is under 8 minutes, so on 8 cores the sign-off's
+own scheduling should bring the wall time near 20 minutes. The measured figures of a whole `.ci/run` are
+below when one has completed on this design.
 
 ## Commands
 
