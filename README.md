@@ -41,10 +41,10 @@ SystemVerilog test sequencer.
 
 ## Results
 
-The design has changed since the last completed CI run (97b6b72), so its figures no longer describe it. Every figure below
-comes from the schematic (no layout is drawn yet) in a design run of the bench named (`signoff sim ...
---schematic`, one corner at a time, or 16 samples for `uniform`), at the commit given; the model is not built yet. `signoff/pending` lists
-what is not met, with its best figure.
+The design has changed since the last completed CI run (97b6b72), so its figures no longer describe it. Every
+figure below comes from the schematic (no layout is drawn yet) in a design run of the bench named (`signoff sim
+... --schematic`, one corner at a time, or 16 samples for `uniform`), at the commit given; the model is not
+built yet. `signoff/pending` lists what is not met, with its best figure.
 
 | figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
@@ -75,12 +75,14 @@ temperature (schematic, commits 15fc604 and 6f11605, which differ only with ibia
 | ss, 1.62 V, -40 C, res and cap low | 2.310, 2.662 | 0.005 | 5.9 ns, 1.093 V, 55 ns | 38.2 | 7.9 |
 | ff, 1.98 V, 85 C, res and cap high | 2.239, 2.580 | 0.003 | 7.0 ns, 0.930 V, 60 ns | 46.7 | 9.0 |
 
-LOCKRANGE_CROSSING At 30 degrees with no mismatch and
-295 ohm halves the three steps agreed within 2.08 degrees at tt (-29.58, -30.36, -31.66 at 0.08 V of outer
-detune), 1.65 at slow and 0.92 at fast (diagnostic steady runs of the array, schematic, commit 2f30a7a). The
-production-test rows are still open; their causes are in `doc/failures.md`. Review findings V1 to V4 (the
-shared gate bias after off, the noise of vg and of the tap resistors, and the ports' lead after test_en) are in
-`doc/design_review.rst` and stand in the pending list.
+At the locking-range crossing (ss, 1.62 V, 85 C, res and cap high) the array held 2.097% with an unlocked state
+at 2.150% (`lockrange` through `benches/crossings.toml`, 6f11605). Over 64 mismatch samples at tt the worst
+spread of the three steps at 30 degrees is 2.605 degrees, with a mean of 1.271 and a sigma of 0.701, and the
+mean step runs from 29.15 to 31.49 degrees (`uniform` over 64 samples as `make mismatch` runs it, but four at a
+time, schematic, 6f11605, 61 CPU-minutes). The production-test rows are open at slow, where the two-inverter
+ports do not limit at the followers' level (review finding N1). With no mismatch, the three steps at 30 degrees agree within 0.71 degrees at tt, 2.10
+at slow and 0.41 at fast (the production test's read sequence, 6bcd712). Review findings V1 to V4 and N1 to N4 are in the
+design review table, and those still open stand in the pending list.
 
 The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (schematic, commit
 6bcd712; the outer detune of 0.07 V gives about 16.5 degrees a step on this core):
@@ -115,12 +117,13 @@ reads an oscillator slightly slow, so the frequencies printed are about 0.2% bel
 
 Outside test (en high, test_en low) the test switches, detector ports, mixers and mux draw 0.00006 uA at tt,
 0.002 uA at fast and 0.00003 uA at slow, and 8.13, 14.76 and 2.71 mA in test, read 160 ns after test_en rises
-(`port_off`, schematic, commit 6bcd712; 8.15, 2.89 and 14.76 mA at 15fc604). The fast corner's figure is above
+(`port_off`, schematic, commit 6bcd712; 8.15, 14.76 and 2.89 mA at 15fc604). The fast corner's figure is above
 the plan's 10 mA budget (pending row detector.current_ma). The ports power up within 1.98 V at tt and slow
-through every en and test_en edge that `stress` runs; at fast the local supply itself rings to 2.00 V after
-each en edge (pending row ratings; design failures, "Ports overstressed at the test_en edge"). An earlier check with the first ports found that
-turning test on moved the steps at 70 mV of outer detune by at most 0.07 degrees (a production-test trial with
-test off against `system` in test mode, tt, schematic); it has not been repeated on the present ports.
+through every en and test_en edge that `stress` runs; at fast the local supply itself rings to 2.00 V after each
+en edge (pending row ratings; design failures, "Ports overstressed at the test_en edge"). An earlier check with
+the first ports found that turning test on moved the steps at 70 mV of outer detune by at most 0.07 degrees (a
+production-test trial with test off against `system` in test mode, tt, schematic); it has not been repeated on
+the present ports.
 
 ## Simulation cost
 
