@@ -269,8 +269,9 @@ not been run at the corner that matters; the pending list carries those items.
      - CI time
      - The budget falls in steps (200, then 150 with a readout of fewer devices and edges); the maximum
        step as large as the step check allows; the production-test search runs with the ports still.
-     - CPU per bench in the README. Open: the twelve test-mode runs still cost about 52 CPU-minutes each at
-       tt, set by the limiters' edges (pending row ci_cost).
+     - CPU per bench in the README. With the leaner readout and the sequencer replayed from Icarus the
+       `.ci/run` of c867ccd took 141.4 CPU-minutes and 1178 s on 8 cores; the 150 of the readout issue is not
+       met yet.
    * - M4
      - Bias resistors of 5 to 50 kohm on the varactor gates put their noise across the varactors and add
        -118 to -122 dBc/Hz to the array at 1 MHz, the whole noise budget.

@@ -56,14 +56,14 @@ built yet. `signoff/pending` lists what is not met, with its best figure.
 | locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt, slow) | 1.996 | 1.856 | 2.369 | `lockrange`, 6f11605 |
 | first unlocked stair level above it | within 5% above | 2.046 | 1.900 | 2.428 | `lockrange`, 6f11605 |
 | start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.999, 60 | | `startup`, 6f11605 |
-| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 2.10 | | | `uniform`, 147f244 |
-| mean step of the uniform run, 16 samples | 27 to 33 deg | 29.5 to 31.4 | | | `uniform`, 147f244 |
+| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 2.51 | | | `uniform` in CI, c867ccd |
+| mean step of the uniform run, 16 samples | 27 to 33 deg | 29.62 to 31.48 | | | `uniform` in CI, c867ccd |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element through the en and test_en edges, lines at both ends | at most 1.98 V (own, not met at fast) | 1.828 | 1.937 | 2.017 | `stress`, 6f11605 |
 | standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 6f11605 |
 | current with ibias removed, en low or high | at most 10 uA (own) | 0.045 | 0.037 | 0.355 | `standby`, 6f11605 |
 | supply power, locked and steered, test mode | at most 72 mW (tt) | 49.38 | 36.21 | 66.05 | `system`, 6bcd712 (tt 49.38 at 15fc604) |
-| production test: worst \|read - transient\| over the pairs and both signs, for 20, 30 and 40 deg | at most 5 deg (not met at slow) | 1.53, 1.77, 1.69 | 21.3, 34.5, 41.8 | 2.00, 3.13, none | `prodtest`, 6bcd712 |
-| production test: worst \|step - target\| | at most 2 deg (not met at slow and fast) | 1.42, 1.04, 1.97 | 0.72, 1.14, 4.79 | 1.08, 3.08, none | `prodtest`, 6bcd712 |
+| production test: worst \|read - transient\| over the pairs and both signs, for 20, 30 and 40 deg | at most 5 deg (not met at slow) | 1.52, 1.77, 1.69 | 21.2, 34.5, 41.8 | 2.02, 3.14, none | `prodtest` in CI, c867ccd |
+| production test: worst \|step - target\| | at most 2 deg (not met at slow and fast) | 1.42, 1.05, 1.97 | 0.72, 1.14, 4.79 | 1.08, 3.09, none | `prodtest` in CI, c867ccd |
 
 At fast the array cannot be steered to 40 degrees (its reach there is 34), so the production test at 40 degrees
 has no figure at fast. `make crossings` ran `tune`, `startup` and `steer` at the three crossings of supply and
@@ -147,9 +147,10 @@ array's time points). CPU time per run on the design machine, user plus system, 
 | `standby`, 64 us of the array at a 5 ns step | 3 | 0.2 |
 | `seq` | 1 | under 0.1 |
 
-Summed, that is about 125 CPU-minutes, and the longest run is under 8 minutes, so on 8 cores the sign-off's
-own scheduling should bring the wall time near 20 minutes. The measured figures of a whole `.ci/run` are
-below when one has completed on this design.
+Summed, that is about 125 CPU-minutes, and the longest run is under 8 minutes. The `.ci/run` of commit c867ccd
+on a clean clone, with an empty HOME, on this 8-core machine took 1178 s of wall time and 141.4 CPU-minutes
+(user plus system of its children, as `times` printed them) and ended SIGNOFF OPEN: within the budget of 200
+CPU-minutes and 30 minutes. The row figures it printed agree with the results table above.
 
 ## Commands
 
