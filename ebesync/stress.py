@@ -206,13 +206,15 @@ def vector(node):
 
 
 def pulse_text(points):
-    return "pwl(" + " ".join(f"{time:.4g} {level}" for time, level in points) + ")"
+    """PWL text of (time, level) points; a time given as text (a deck expression) is written as it stands."""
+    return "pwl(" + " ".join(f"{time if isinstance(time, str) else format(time, '.4g')} {level}"
+                             for time, level in points) + ")"
 
 
 def sources():
     """The element's sources with en and test_en driven through the enable edges."""
     text = (ROOT / "benches" / "element_sources.inc").read_text()
-    en = pulse_text([(0, 0), (2e-9, 0), (2e-9 + EDGE, "{vdd}"), (T_EN_OFF, "{vdd}"), (T_EN_OFF + EDGE, 0),
+    en = pulse_text([(0, 0), ("{t_en}", 0), ("{t_en+200p}", "{vdd}"), (T_EN_OFF, "{vdd}"), (T_EN_OFF + EDGE, 0),
                      (T_EN_ON, 0), (T_EN_ON + EDGE, "{vdd}")])
     test = pulse_text([(0, 0), (T_TEST_ON, 0), (T_TEST_ON + EDGE, "{vdd}")])
     for old, new in ((EN_LINE, f"Ven enx 0 {en}"), (TEST_LINE, f"Vtest testx 0 {test}")):
