@@ -27,8 +27,18 @@ Each tank carries two 98 fF MIMs instead, so the frequency plan is unchanged.
 The inner elements carry a share (1 + ksplit)/2 of their detune varactor on the near line. With the links
 purely resistive, York's chain gives the middle step 1 + ksplit times the end steps, and ksplit = -0.05 puts the
 middle step between the end steps at 30 degrees at tt and slow. What is left is a difference between the two end
-steps, which changes sign from tt to slow (see the design failures), so no fixed lag or lead on the links can
-remove it at both corners.
+steps, of opposite sign at tt and slow, which a small lead on the links splits between the corners (below).
+
+## A small lead on the links
+Each link carries a 2.1 um MIM (about 10 fF) from p to p and from n to n, across the two coupling halves. In
+the in-phase state it carries nothing, so the zero-detune state and the frequency plan are unchanged. When
+steered it adds a leading part to the link's current, with a phase of w Rc C (about 3 degrees at tt), which
+follows the coupling resistor across the corners. With purely resistive links the end steps at 30 degrees
+came apart by 2.2 degrees at slow (step12 the larger) and by 0.6 degrees the other way at tt. The lead moves
+the difference the same way at both corners, so its size is set to split it: about 1.2 degrees at tt and slow.
+A fixed lead cannot take out a difference whose sign changes from corner to corner, and it costs a little
+steering reach at tt; the amplitude term that makes the difference is the coupling function's, which the plan
+takes up at the band centre.
 
 ## Detector: full-swing ports and a two-half mixer
 Both ports now give full-swing limiter outputs. The mixer divides each of its four inputs with its own resistive
