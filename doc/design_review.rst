@@ -160,19 +160,22 @@ not been run at the corner that matters; the pending list carries those items.
        production test wants every pair within 2 degrees of its target, and the uniform budget adds 3 degrees of
        mismatch to this, 7 against 6. York's chain says the middle step wants ksplit near -0.22 at 30 degrees.
      - breaks production-test target and uniform margin
-     - ksplit = -0.05 with purely resistive links: at 30 degrees with no mismatch the steps agree within 2.08,
-       1.65 and 0.92 degrees at tt, slow and fast (diagnostic steady runs, 295 ohm halves, 2f30a7a); the end
-       steps' difference changes sign from tt to slow, so it is left open.
-     - `uniform` (16 samples) and `prodtest` miss at 20, 30, 40; the model case at 30 degrees (not built).
-       Open: in the CI run at 97b6b72 the production-test steps missed their target by 1.80 to 7.62 degrees;
+     - ksplit = -0.05 centres the middle step; the end steps' difference, of opposite sign at tt and slow, is
+       split between the corners by a 10 fF lead across each link side: at 30 degrees with no mismatch the
+       steps agree within 1.23, 1.21 and 0.41 degrees at tt, slow and fast (2.21 at slow without the lead).
+     - Row even_steps (`uniform` with no mismatch at every corner, at most 2 degrees; design runs, schematic,
+       60a38ab), `uniform` (16 samples), `prodtest` at 20, 30, 40; the model case at 30 degrees (not built).
+       Still open for the production test: in the CI run at 97b6b72 the production-test steps missed their target by 1.80 to 7.62 degrees;
        at slow the middle step ran about 7 degrees above the outer two (20 degrees: -22.0, -27.5, -20.8).
    * - C2
      - The cross capacitors cancel a lead that rides on the resistive link, but res and cap move together at the
        corners, so C_x R_c moves +27% at slow and -24% at fast. The residual coupling phase gives an end step
        difference of about 1.9 degrees at 30 degrees and 3.8 at 40 degrees at slow.
      - uniform and production-test target at slow and fast
-     - The cross capacitors are gone (they also caused Z1), so nothing on the links moves with R C; the lead
-       they cancelled is back and sets the steering reach and the locking range (see C5), open.
+     - The cross capacitors are gone (they also caused Z1); the lead they cancelled is back and sets the
+       steering reach and the locking range (see C5), open. The 10 fF lead MIMs now on the links have a phase
+       of w Rc C, which moves with R C as this row says, and the even_steps row judges the result at every
+       corner.
      - `steer` at slow and fast (run before this review), the model's coupling phase per corner (not built).
    * - C3
      - "Every element sees the same load" holds only for the MIMs: link wiring loads the inner tanks alone, and

@@ -163,21 +163,19 @@ so the inner and outer elements ran at slightly different frequencies. Each tap 
 its own res_high_po (1.41 by 1.41 um), so every tap sees its own bypass alone at 2f; a short run at vtune 0 V
 then read -0.01, 0.00 and 0.01 degrees at 200 ns (tt, schematic, diagnostic deck).
 
-## End steps apart at 30 degrees (open)
-With purely resistive links and ksplit = -0.05, steady runs at vtune 0.9 V with no mismatch (200 ns, schematic,
-diagnostic decks) read these steps:
-
-| corner | outer detune | steps (deg) | spread (deg) |
-|---|---|---|---|
-| tt | 0.08 V | -29.58, -30.36, -31.66 | 2.08 |
-| slow | 0.062 V | -30.83, -30.23, -29.18 | 1.65 |
-| fast | 0.09 V | -27.63, -27.85, -28.55 | 0.92 |
-
-The middle step is centred, but the end steps differ, and with opposite sign at tt and slow, so tt sits just
-over the 2 degree aim. Before the tap resistors went in, the tt run at ksplit = -0.1 read -30.43, -29.59 and
--31.28, so the taps' load at twice the carrier moves this difference by about a degree. A small lead on the links
-(a MIM across each link) would move tt and fast toward zero and slow away from it. Its amplitude path runs the
-other way from the cross capacitors', so it should strengthen the in-phase state, but it is not tried yet.
+## End steps apart at 30 degrees
+With purely resistive links and ksplit = -0.05, `uniform` with no mismatch read steps of -31.94, -30.82 and
+-29.73 degrees at slow (2.21 of spread) and -30.50, -30.65 and -31.11 at tt (0.60), the middle step centred
+but the end steps apart, with opposite sign at the two corners (schematic, signoff sim, commit 785dea8).
+ksplit moves the middle step against the ends and cannot touch this. The cause is an even part of the
+coupling function (the amplitude term and any phase on the link), which the inner elements collect from two
+links and the ends from one; York's chain with an even term of 0.2 lambda gives the slow pattern. A lag on
+the links (cross capacitors of 20 and 30 fF) left slow at 2.28 and 2.13. A lead (a MIM across each link side)
+moved the end-step difference the same way at both corners: 0.25 at slow but 1.86 at tt with 20 fF, 0.72 and
+1.56 with 13.5 fF. With 10 fF the spread is 1.21 at slow, 1.23 at tt and 0.41 at fast (row even_steps, at most
+2), the zero-detune steps are unchanged, and the locking range is 1.996, 1.856 and 2.428% (2.369 at fast
+before). The lead costs steering reach at tt: 31.04 degrees against 32.82 (schematic, signoff sim, diagnostic
+copies of commit 785dea8, then commit 60a38ab).
 
 ## Locking range below 2% at fast and at the crossing (open)
 Quick stairs of the whole array (diagnostic decks around the lock-range bench's own functions, schematic, vtune
