@@ -15,7 +15,8 @@ design (MIM-coupled varactors with a shared gate bias, links without cross capac
 bypasses, the test switch, standby and off) was read by one more reader who had no part in it, who worked
 cases with short decks on the schematics (V1 to V4). The leaner readout and the test enable were read by
 one more reader who had no part in them, at the commit before the ports' power-up change, with short decks and
-the block benches on the schematics (N1 to N4). The table keeps each fault with the test or run that covers
+the block benches on the schematics (N1 to N4). The small lead on the links that evens the end steps was read
+by one more reader who had no part in it, with short runs of the benches on the schematics (L1 to L3). The table keeps each fault with the test or run that covers
 it. "Open" in the last column means the covering run exists but does not yet pass, or has
 not been run at the corner that matters; the pending list carries those items.
 
@@ -161,8 +162,8 @@ not been run at the corner that matters; the pending list carries those items.
        mismatch to this, 7 against 6. York's chain says the middle step wants ksplit near -0.22 at 30 degrees.
      - breaks production-test target and uniform margin
      - ksplit = -0.05 centres the middle step; the end steps' difference, of opposite sign at tt and slow, is
-       split between the corners by a 10 fF lead across each link side: at 30 degrees with no mismatch the
-       steps agree within 1.23, 1.21 and 0.41 degrees at tt, slow and fast (2.21 at slow without the lead).
+       split between the corners by a 20 fF lead MIM across each coupling half: at 30 degrees with no mismatch
+       the steps agree within 1.21, 1.26 and 0.41 degrees at tt, slow and fast (2.21 at slow without it).
      - Row even_steps (`uniform` with no mismatch at every corner, at most 2 degrees; design runs, schematic,
        60a38ab), `uniform` (16 samples), `prodtest` at 20, 30, 40; the model case at 30 degrees (not built).
        Still open for the production test: in the CI run at 97b6b72 the production-test steps missed their target by 1.80 to 7.62 degrees;
@@ -173,7 +174,7 @@ not been run at the corner that matters; the pending list carries those items.
        difference of about 1.9 degrees at 30 degrees and 3.8 at 40 degrees at slow.
      - uniform and production-test target at slow and fast
      - The cross capacitors are gone (they also caused Z1); the lead they cancelled is back and sets the
-       steering reach and the locking range (see C5), open. The 10 fF lead MIMs now on the links have a phase
+       steering reach and the locking range (see C5), open. The lead MIMs now across the coupling halves have a phase
        of w Rc C, which moves with R C as this row says, and the even_steps row judges the result at every
        corner.
      - `steer` at slow and fast (run before this review), the model's coupling phase per corner (not built).
@@ -367,3 +368,25 @@ not been run at the corner that matters; the pending list carries those items.
      - `standby` raises en halfway through the ibias-removed phase with test_en high and reads the off
        current before and after: 0.045 and 0.015 uA at tt, 0.037 and 0.014 at slow, 0.054 and 0.355 at fast
        (schematic). The bias cell of the review's commit reads 15.0 mA there at fast.
+   * - L1
+     - The first lead MIMs joined two tanks 300 um apart (t1p to t2p) with no wire load for that run. With the
+       netlist's own 15 fF per 300 um placed at mid-run (7.5 fF a side on the end tanks, 15 fF on the inner
+       ones), `tune` at tt bowed to -1.447, 0.001 and +1.448 degrees at vtune 1.8 V, and the steps at 30
+       degrees spread 2.45, 5.13 and 2.97 degrees at tt, slow and fast.
+     - zero_detune and even_steps rows, once the wiring is real
+     - The lead moved into the core: a 3 x 3 um MIM (20 fF) across each coupling half, so it needs no run of
+       its own and the end elements' free halves carry theirs too, and every tank sees the same load.
+     - `tune` at tt: 0.006 degrees; even_steps (`uniform` with no mismatch): 1.213, 1.258 and 0.406 degrees at
+       tt, slow and fast (schematic, design runs of the commit that moved it).
+   * - L2
+     - The lead costs steering reach at tt: the step per volt of outer detune falls about 5%, and `steer` reads
+       31.04 degrees against 32.82 before (slow 27.92 against 27.84).
+     - row 1, already unmet, 1.8 degrees further from 40 at tt
+     - None inside this change; the figure stands in the pending row steering and the design failures.
+     - `steer` at every corner.
+   * - L3
+     - At the commit reviewed the pending list still held even_steps at 2.10 degrees and steering at 32.82,
+       and the README gave the old steps.
+     - project records
+     - Pending rows updated from runs of the changed design; the README takes its figures from the CI run.
+     - `signoff run` on a clean clone.

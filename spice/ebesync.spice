@@ -36,7 +36,8 @@ Cw23 pd23 vss 30f
 Cw34 pd34 vss 30f
 Cwtp tp vss 40f
 
-* link runs, and half a run on the free side of each end element so every core sees the same load
+* link runs, and half a run on the free side of each end element so every core sees the same load;
+* each core's coupling halves carry a 20 fF lead MIM across them, the free ones too
 Cwl12p c12p vss 15f
 Cwl12n c12n vss 15f
 Cwl23p c23p vss 15f
@@ -59,18 +60,6 @@ xtrim3a t3p t3n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xtrim3b t3p t3n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xtrim4a t4p t4n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xtrim4b t4p t4n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-
-* Lead on the links: a 2.1 um MIM (10 fF) across each link side, p to p and n to n. With the
-* links purely resistive the end steps at 30 deg came apart by 2.2 deg at slow (step12 the larger)
-* and 0.6 deg the other way at tt; this lead moves both the same way, so it splits the difference
-* (about 1.2 deg at tt and slow). Its phase is w Rc C, so it follows the coupling resistor across
-* the corners. The MIMs carry nothing in the in-phase state.
-xcl12p t1p t2p sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
-xcl12n t1n t2n sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
-xcl23p t2p t3p sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
-xcl23n t2n t3n sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
-xcl34p t3p t4p sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
-xcl34n t3n t4n sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 
 * Tune and detune lines. Every varactor tap has its own 5.4 pF bypass and reaches its line
 * through its own resistor. The varactors pump their taps at twice the carrier, and a tap

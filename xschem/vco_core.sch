@@ -8,7 +8,9 @@ T {tank: the inductor sits outside, across tp and tn} -160 -640 0 0 0.3 0.3 {}
 T {fixed tank MIM, sets the band: 2.29 to 2.64 GHz at tt} -150 -440 0 0 0.2 0.2 {}
 T {coupling halves, 200 ohm each at tt
 2.85 um is a width the generator draws,
-0.5 um its shortest length: widest lock} -520 -560 0 0 0.2 0.2 {}
+0.5 um its shortest length: widest lock;
+20 fF across each half: a small lead
+that evens the end steps} -520 -620 0 0 0.2 0.2 {}
 T {cross-coupled pair
 100/0.15, nf=20: minimum length for fT,
 width for a loop gain of about 3 at slow} -150 -180 0 0 0.2 0.2 {}
@@ -46,14 +48,38 @@ N 60 -60 -60 0 {lab=tn}
 N -60 0 -160 0 {lab=tn}
 N -200 -380 -30 -380 {lab=tp}
 N 30 -380 200 -380 {lab=tn}
-N -200 -480 -250 -480 {lab=tp}
-N -310 -480 -360 -480 {lab=lp}
-N -200 -420 -250 -420 {lab=tp}
-N -310 -420 -360 -420 {lab=rp}
-N 200 -480 250 -480 {lab=tn}
-N 310 -480 360 -480 {lab=ln}
-N 200 -420 250 -420 {lab=tn}
-N 310 -420 360 -420 {lab=rn}
+N -200 -480 -230 -480 {lab=tp}
+N -230 -480 -250 -480 {lab=tp}
+N -230 -480 -230 -540 {lab=tp}
+N -230 -540 -250 -540 {lab=tp}
+N -310 -480 -330 -480 {lab=lp}
+N -330 -480 -360 -480 {lab=lp}
+N -330 -480 -330 -540 {lab=lp}
+N -330 -540 -310 -540 {lab=lp}
+N -200 -420 -230 -420 {lab=tp}
+N -230 -420 -250 -420 {lab=tp}
+N -230 -420 -230 -350 {lab=tp}
+N -230 -350 -250 -350 {lab=tp}
+N -310 -420 -330 -420 {lab=rp}
+N -330 -420 -360 -420 {lab=rp}
+N -330 -420 -330 -350 {lab=rp}
+N -330 -350 -310 -350 {lab=rp}
+N 200 -480 230 -480 {lab=tn}
+N 230 -480 250 -480 {lab=tn}
+N 230 -480 230 -540 {lab=tn}
+N 230 -540 250 -540 {lab=tn}
+N 310 -480 330 -480 {lab=ln}
+N 330 -480 360 -480 {lab=ln}
+N 330 -480 330 -540 {lab=ln}
+N 330 -540 310 -540 {lab=ln}
+N 200 -420 230 -420 {lab=tn}
+N 230 -420 250 -420 {lab=tn}
+N 230 -420 230 -350 {lab=tn}
+N 230 -350 250 -350 {lab=tn}
+N 310 -420 330 -420 {lab=rn}
+N 330 -420 360 -420 {lab=rn}
+N 330 -420 330 -350 {lab=rn}
+N 330 -350 310 -350 {lab=rn}
 N -200 -300 -390 -300 {lab=tp}
 N -450 -300 -500 -300 {lab=gp}
 N 200 -300 390 -300 {lab=tn}
@@ -226,6 +252,10 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 280 -400 1 0 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -280 -540 1 0 {name=CL0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -280 -350 1 0 {name=CL2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -540 3 0 {name=CL1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -350 3 0 {name=CL3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -420 -300 1 0 {name=CCP model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -300 3 0 {name=CCN model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -520 -180 0 1 {name=MV_P

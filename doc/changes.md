@@ -30,15 +30,17 @@ middle step between the end steps at 30 degrees at tt and slow. What is left is 
 steps, of opposite sign at tt and slow, which a small lead on the links splits between the corners (below).
 
 ## A small lead on the links
-Each link carries a 2.1 um MIM (about 10 fF) from p to p and from n to n, across the two coupling halves. In
-the in-phase state it carries nothing, so the zero-detune state and the frequency plan are unchanged. When
-steered it adds a leading part to the link's current, with a phase of w Rc C (about 3 degrees at tt), which
+Each coupling half in the core carries a 3 x 3 um MIM (about 20 fF) across it, the end elements' free halves
+too, so every link has about 10 fF from tank to tank on each side and every tank sees the same load. In the
+in-phase state the MIMs carry nothing, so the zero-detune state and the frequency plan are unchanged. When
+steered they add a leading part to the link's current, with a phase of w Rc C (about 3 degrees at tt), which
 follows the coupling resistor across the corners. With purely resistive links the end steps at 30 degrees
 came apart by 2.2 degrees at slow (step12 the larger) and by 0.6 degrees the other way at tt. The lead moves
 the difference the same way at both corners, so its size is set to split it: about 1.2 degrees at tt and slow.
-A fixed lead cannot take out a difference whose sign changes from corner to corner, and it costs a little
+A fixed lead cannot take out a difference whose sign changes from corner to corner, and it costs 1.8 degrees of
 steering reach at tt; the amplitude term that makes the difference is the coupling function's, which the plan
-takes up at the band centre.
+takes up at the band centre. The MIMs sit in the core beside their halves, because a capacitor from tank to
+tank would need a 300 um run of its own, whose load bowed the zero-detune state by 1.4 degrees.
 
 ## Detector: full-swing ports and a two-half mixer
 Both ports now give full-swing limiter outputs. The mixer divides each of its four inputs with its own resistive

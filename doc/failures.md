@@ -175,7 +175,9 @@ moved the end-step difference the same way at both corners: 0.25 at slow but 1.8
 1.56 with 13.5 fF. With 10 fF the spread is 1.21 at slow, 1.23 at tt and 0.41 at fast (row even_steps, at most
 2), the zero-detune steps are unchanged, and the locking range is 1.996, 1.856 and 2.428% (2.369 at fast
 before). The lead costs steering reach at tt: 31.04 degrees against 32.82 (schematic, signoff sim, diagnostic
-copies of commit 785dea8, then commit 60a38ab).
+copies of commit 785dea8, then commit 60a38ab). Placed from tank to tank, the MIMs would need a 300 um run
+whose load bowed the zero-detune state by 1.4 degrees (review finding L1), so they now sit in the core, 20 fF
+across each coupling half: 1.213, 1.258 and 0.406 degrees of spread at tt, slow and fast.
 
 ## Locking range below 2% at fast and at the crossing (open)
 Quick stairs of the whole array (diagnostic decks around the lock-range bench's own functions, schematic, vtune
