@@ -41,74 +41,78 @@ SystemVerilog test sequencer.
 
 ## Results
 
-The design has changed since the last completed CI run (97b6b72), so its figures no longer describe it. Every
-figure below comes from the schematic (no layout is drawn yet) in a design run of the bench named (`signoff sim
-... --schematic`, one corner at a time, or 16 samples for `uniform`), at the commit given; the model is not
-built yet. `signoff/pending` lists what is not met, with its best figure.
+Every figure below comes from the schematic (no layout is drawn yet); the model is not built yet. Unless the
+last column says otherwise, it was printed by the `.ci/run` of commit 3202ae4 on a clean clone (`signoff run`,
+16 samples for `uniform`). `signoff/pending` lists what is not met, with its best figure.
 
 | figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
-| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 32.82 | 27.84 | 34.05 | `steer`, 6f11605 |
-| amplitude spread of the four outputs at that level, (max - min) / mean | stated | 3.77% | 2.63% | 12.40% | `steer`, 6f11605 |
-| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.006 | 0.004 | 0.008 | `tune`, 6f11605 |
-| locked frequency at vtune 0 V | at most 2.40 GHz | 2.276 | 2.222 | 2.326 | `tune`, 6f11605 |
-| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.619 | 2.537 | 2.688 | `tune`, 6f11605 |
-| locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt, slow) | 1.996 | 1.856 | 2.369 | `lockrange`, 6f11605 |
-| first unlocked stair level above it | within 5% above | 2.046 | 1.900 | 2.428 | `lockrange`, 6f11605 |
-| start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.999, 60 | | `startup`, 6f11605 |
-| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 2.51 | | | `uniform` in CI, c867ccd |
-| mean step of the uniform run, 16 samples | 27 to 33 deg | 29.62 to 31.48 | | | `uniform` in CI, c867ccd |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element through the en and test_en edges, lines at both ends | at most 1.98 V (own, not met at fast) | 1.828 | 1.937 | 2.017 | `stress`, 6f11605 |
-| standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, 6f11605 |
-| current with ibias removed, en low or high | at most 10 uA (own) | 0.045 | 0.037 | 0.355 | `standby`, 6f11605 |
-| supply power, locked and steered, test mode | at most 72 mW (tt) | 49.38 | 36.21 | 66.05 | `system`, 6bcd712 (tt 49.38 at 15fc604) |
-| production test: worst \|read - transient\| over the pairs and both signs, for 20, 30 and 40 deg | at most 5 deg (not met at slow) | 1.52, 1.77, 1.69 | 21.2, 34.5, 41.8 | 2.02, 3.14, none | `prodtest` in CI, c867ccd |
-| production test: worst \|step - target\| | at most 2 deg (not met at slow and fast) | 1.42, 1.05, 1.97 | 0.72, 1.14, 4.79 | 1.08, 3.09, none | `prodtest` in CI, c867ccd |
+| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met) | 31.08 | 27.93 | 33.71 | `steer` in CI, 3202ae4 |
+| amplitude spread of the four outputs at that level, (max - min) / mean | stated | 4.51% | 3.50% | 9.86% | `steer` in CI, 3202ae4 |
+| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.006 | 0.004 | 0.008 | `tune` in CI, 3202ae4 |
+| locked frequency at vtune 0 V | at most 2.40 GHz | 2.276 | 2.222 | 2.326 | `tune` in CI, 3202ae4 |
+| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.619 | 2.537 | 2.688 | `tune` in CI, 3202ae4 |
+| locking range, largest symmetric free-running detune held locked | at least 2% (not met at tt, slow) | 1.996 | 1.856 | 2.428 | `lockrange` in CI, 3202ae4 |
+| first unlocked stair level above it | within 5% above | 2.046 | 1.900 | 2.489 | `lockrange`, design runs of 2067966 |
+| start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 6.7, 0.999, 60 | | `startup` in CI, 3202ae4 |
+| spread of the three steps at 30 deg with no mismatch | at most 2 deg (own) | 1.213 | 1.258 | 0.406 | `uniform` in CI, 3202ae4 |
+| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 4.215 | | | `uniform` in CI, 3202ae4 |
+| mean step of the uniform run, 16 samples | 27 to 33 deg | 28.74 to 30.50 | | | `uniform` in CI, 3202ae4 |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element through the en and test_en edges, lines at both ends | at most 1.98 V (own, not met at fast) | 1.828 | 1.937 | 2.017 | `stress` in CI, 3202ae4 |
+| standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby` in CI, 3202ae4 |
+| current with ibias removed, en low or high | at most 10 uA (own) | 0.045 | 0.037 | 0.355 | `standby` in CI, 3202ae4 |
+| supply power, locked and steered, test mode | at most 72 mW (tt) | 49.38 | | | `system` in CI, 3202ae4 |
+| production test: worst \|read - transient\| over the pairs and both signs, for 20, 30 and 40 deg | at most 5 deg (not met at slow) | 1.58, 1.90, 1.90 | 21.1, 34.2, 42.6 | 1.98, 3.17, none | `prodtest` in CI, 3202ae4 |
+| production test: worst \|step - target\| | at most 2 deg (not met) | 2.38, 2.66, 1.64 | 1.13, 0.90, 4.26 | 1.61, 3.21, none | `prodtest` in CI, 3202ae4 |
 
 At fast the array cannot be steered to 40 degrees (its reach there is 34), so the production test at 40 degrees
-has no figure at fast. `make crossings` ran `tune`, `startup` and `steer` at the three crossings of supply and
-temperature (schematic, commits 15fc604 and 6f11605, which differ only with ibias removed):
+has no figure at fast. The lead MIMs across the coupling halves (Changes to the plan, "A small lead on the
+links") even the steps at 30 degrees at every corner but lower the step per volt of outer detune by about 5%,
+which costs 1.7 degrees of steering reach at tt and moves the production test's steps at tt further below
+their target: the read sequence gives steps about 1.3 degrees below those of the search trial at the same
+detune. `make crossings` ran `tune`, `startup` and `steer` at the three crossings of supply and temperature
+(schematic; `steer` at commit 2067966, `startup` at 60a38ab, where the same lead sat between the tanks, `tune`
+at 15fc604 and 6f11605, whose zero-detune state the lead does not touch):
 
 | crossing | f at vtune 0 V, 1.8 V (GHz) | zero-detune step (deg) | t90, amplitude, lock | steering reach (deg) | amplitude spread (%) |
 |---|---|---|---|---|---|
-| ff, 1.62 V, 85 C | 2.290, 2.603 | 0.004 | 7.2 ns, 0.970 V, 55 ns | 33.2 | 3.9 |
-| ss, 1.62 V, -40 C, res and cap low | 2.310, 2.662 | 0.005 | 5.9 ns, 1.093 V, 55 ns | 38.2 | 7.9 |
-| ff, 1.98 V, 85 C, res and cap high | 2.239, 2.580 | 0.003 | 7.0 ns, 0.930 V, 60 ns | 46.7 | 9.0 |
+| ff, 1.62 V, 85 C | 2.290, 2.603 | 0.004 | 6.8 ns, 0.969 V, 55 ns | 31.9 | 4.9 |
+| ss, 1.62 V, -40 C, res and cap low | 2.310, 2.662 | 0.005 | 5.5 ns, 1.092 V, 60 ns | 38.5 | 6.5 |
+| ff, 1.98 V, 85 C, res and cap high | 2.239, 2.580 | 0.003 | 6.6 ns, 0.930 V, 60 ns | 45.6 | 9.7 |
 
-At the locking-range crossing (ss, 1.62 V, 85 C, res and cap high) the array held 2.097% with an unlocked state
-at 2.150% (`lockrange` through `benches/crossings.toml`, 6f11605). Over 64 mismatch samples at tt the worst
-spread of the three steps at 30 degrees is 2.605 degrees, with a mean of 1.271 and a sigma of 0.701, and the
-mean step runs from 29.15 to 31.49 degrees (`uniform` over 64 samples as `make mismatch` runs it, but four at a
-time, schematic, 6f11605, 61 CPU-minutes). The production-test rows are open at slow, where the two-inverter
-ports do not limit at the followers' level (review finding N1). With no mismatch, the three steps at 30 degrees agree within 0.71 degrees at tt, 2.10
-at slow and 0.41 at fast (the production test's read sequence, 6bcd712). Review findings V1 to V4 and N1 to N4 are in the
-design review table, and those still open stand in the pending list.
+At the locking-range crossing (ss, 1.62 V, 85 C, res and cap high) the array held 2.150% with an unlocked state
+at 2.200% (`lockrange` through `benches/crossings.toml`, 2067966). Over 64 mismatch samples at tt the worst
+spread of the three steps at 30 degrees is 4.215 degrees, with a mean of 1.642 and a sigma of 0.850, and the
+mean step runs from 28.52 to 31.28 degrees (`uniform` over 64 samples as `make mismatch` runs it, but eight at
+a time, schematic, 3202ae4, about 7 minutes of wall time on 8 cores). The production-test rows are open at
+slow, where the two-inverter ports do not limit at the followers' level (review finding N1). Review findings
+V1 to V4, N1 to N4 and L1 to L3 are in the design review table, and those still open stand in the pending list.
 
-The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (schematic, commit
-6bcd712; the outer detune of 0.07 V gives about 16.5 degrees a step on this core):
+The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (schematic, the CI run
+of 3202ae4; the outer detune of 0.07 V gives about 16 degrees a step on this core):
 
 ```
 state    out1     out2     out3     out4     f (GHz)   locked
 zero       0.00     0.01     0.01     0.01     2.6118     4/4
-plus       0.00   -16.53   -32.71   -49.87     2.6163     4/4
-minus      0.00    17.10    33.21    49.68     2.6160     4/4
+plus       0.00   -15.81   -31.16   -47.69     2.6156     4/4
+minus      0.00    16.48    31.76    47.52     2.6154     4/4
 phases in degrees against out1, over the last 50 ns of each state's reads
 
 read  state  channel  tp (V)    detector (V)  error (%)
-1     zero   PD12     0.14153   0.14154       0.0087
-2     zero   PD23     0.14155   0.14155       0.0047
-3     zero   PD34     0.14221   0.14221       0.0009
-4     plus   PD12     0.11412   0.11412       0.0001
-5     plus   PD23     0.11424   0.11424       0.0023
-6     plus   PD34     0.11286   0.11285       0.0035
-7     minus  PD12     0.16998   0.16998       0.0006
-8     minus  PD23     0.16854   0.16854       0.0002
-9     minus  PD34     0.17048   0.17048       0.0018
+1     zero   PD12     0.14153   0.14155       0.0087
+2     zero   PD23     0.14156   0.14157       0.0046
+3     zero   PD34     0.14221   0.14221       0.0024
+4     plus   PD12     0.11538   0.11538       0.0004
+5     plus   PD23     0.11565   0.11565       0.0030
+6     plus   PD34     0.11382   0.11382       0.0027
+7     minus  PD12     0.16900   0.16900       0.0004
+8     minus  PD23     0.16726   0.16726       0.0020
+9     minus  PD34     0.16943   0.16944       0.0022
 
 supply power 49.38 mW, from the first start to the end of the run
 ```
 
-It took 335 CPU-seconds (5.6 minutes) on one core of the design machine.
+It took 335 CPU-seconds (5.6 minutes) on one core of the design machine (commit 6bcd712).
 
 The array benches run with a 12 ps maximum time step. Halving it to 6 ps moved no step by more than 0.145
 degrees and the frequency by 0.197% (`stepcheck` at tt, schematic, test off, at 0.1 V of outer detune, commit
@@ -142,15 +146,16 @@ array's time points). CPU time per run on the design machine, user plus system, 
 | `steer`, 1.28 us with test off | 3 | 3.5 |
 | `tune`, two runs of 420 ns | 3 | 2.5 |
 | `uniform`, 16 mismatch samples at tt | 16 | 0.8 a sample |
+| `uniform` with no mismatch (row even_steps) | 3 | 0.6 to 1.2, one or two trials |
 | `startup` | 1 (slow) | 2.5 |
 | `stress`, 420 ns of one element | 3 | 0.4 |
 | `standby`, 64 us of the array at a 5 ns step | 3 | 0.2 |
 | `seq` | 1 | under 0.1 |
 
-Summed, that is about 125 CPU-minutes, and the longest run is under 8 minutes. The `.ci/run` of commit c867ccd
-on a clean clone, with an empty HOME, on this 8-core machine took 1178 s of wall time and 141.4 CPU-minutes
+Summed, that is about 128 CPU-minutes, and the longest run is under 8 minutes. The `.ci/run` of commit 3202ae4
+on a clean clone, with an empty HOME, on this 8-core machine took 1081 s of wall time and 129.6 CPU-minutes
 (user plus system of its children, as `times` printed them) and ended SIGNOFF OPEN: within the budget of 200
-CPU-minutes and 30 minutes. The row figures it printed agree with the results table above.
+CPU-minutes and 30 minutes.
 
 ## Commands
 
