@@ -425,3 +425,12 @@ The standby bench held en low through the ibias-removed phase, so off was only e
 and test_en left high the test switches kept the ports powered: 15.0 mA at fast (standby with en raised in the
 off phase, schematic, on the bias cell before this change), against 10 uA. The bias cell's enable output now
 falls when boff rises, and the same run reads 0.355 uA.
+
+## Production-test steps below target at tt after the lead (open)
+With the lead MIMs across the coupling halves, `prodtest` at tt missed its target by 2.38 and 2.66 degrees at
+20 and 30 degrees (1.42 and 1.04 before; CI run of 3202ae4, schematic). The lead lowered the step per volt of
+outer detune by about 5%, so the first search trial at 30 degrees now lands at 29.35, inside the search's
+1.5 degree tolerance, and the read sequence then gives steps about 1.3 degrees below the trial's at the same
+detune (27.5 to 28.8 against 28.9 to 30.2). The sequence moves the detune lines within the run, and part of
+that step lands on the varactor gates behind their 0.54 Mohm for microseconds (review finding Q4). The fix is
+the gate node's time constant, which the work at the band centre takes up; the row stays pending.
