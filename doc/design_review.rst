@@ -377,7 +377,7 @@ not been run at the corner that matters; the pending list carries those items.
      - The lead moved into the core: a 3 x 3 um MIM (20 fF) across each coupling half, so it needs no run of
        its own and the end elements' free halves carry theirs too, and every tank sees the same load.
      - `tune` at tt: 0.006 degrees; even_steps (`uniform` with no mismatch): 1.213, 1.258 and 0.406 degrees at
-       tt, slow and fast (schematic, design runs of the commit that moved it).
+       tt, slow and fast (schematic, design runs of commit 2067966).
    * - L2
      - The lead costs steering reach at tt: the step per volt of outer detune falls about 5%, and `steer` reads
        31.04 degrees against 32.82 before (slow 27.92 against 27.84).
