@@ -18,6 +18,8 @@ OUTPUTS = ["d1", "d2", "d3", "d4"]
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 READ_TOLERANCE = 0.01
 RAIL_TOLERANCE = 0.1
+# steered state at which the amplitudes are compared
+SPREAD_STEP_DEG = 40.0
 
 
 def number(text):
@@ -154,6 +156,14 @@ def furthest(states):
     return max(locked, key=lambda found: abs(np.mean(found.steps)))
 
 
+def nearest(states, step_deg):
+    """The locked level whose mean step is nearest step_deg."""
+    locked = [found for found in states if found.all_locked]
+    if not locked:
+        raise phase.MeasurementError("no steered level kept all four locked")
+    return min(locked, key=lambda found: abs(abs(np.mean(found.steps)) - step_deg))
+
+
 def reach(states):
     """Smallest step of the furthest level that kept all four locked, 0 where none did."""
     found = furthest(states)
@@ -180,6 +190,11 @@ def steer(run):
     if not spreads:
         raise phase.MeasurementError("no steered level kept all four locked, so no amplitude spread")
     show([f"amp_spread_pct = {max(spreads):.3f}"])
+
+    # the amplitudes at the locked level whose mean step is nearest 40 degrees, on each side
+    spread, found = max((amplitude_spread(run, found), found)
+                        for found in (nearest(plus, SPREAD_STEP_DEG), nearest(minus, SPREAD_STEP_DEG)))
+    show([f"amp_spread40_pct = {spread:.3f}", f"amp_spread40_step_deg = {abs(np.mean(found.steps)):.3f}"])
 
 
 def reads(run, starts=3, vdd=None):

@@ -18,9 +18,11 @@ T {holds the sinks off while en is low} 700 120 0 0 0.2 0.2 {}
 T {enb is en and not boff, a NOR of enx and boff:
 it turns the tails' parking PMOS off, and with ibias
 removed it falls, so the cores and ports are off as with en low} 300 480 0 0 0.2 0.2 {}
-T {varactor gate bias vg, shared by the four cores: about 6 uA
-into 110 kohm sets it about 0.6 V below vdd, bypassed to vdd;
-nothing flows once ibias is removed} -300 280 0 0 0.2 0.2 {}
+T {varactor gate bias vg, shared by the four cores: 64 uA into
+10 kohm sets it about 0.63 V below vdd. The gates' 0.5 Mohm
+resistors see a stiff node (their rectified current moves it
+about 1 mV), and 20 pF to vdd takes its noise at 1 MHz well
+under the gate resistors' own; nothing flows once ibias is removed} -300 280 0 0 0.2 0.2 {}
 N -600 -100 -520 -100 {lab=ibias}
 N -520 -100 -440 -100 {lab=ibias}
 N -440 -100 -400 -100 {lab=ibias}
@@ -338,14 +340,14 @@ C {devices/lab_pin.sym} -160 230 0 0 {name=l21 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} -80 280 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -80 130 0 0 {name=RB
 W=0.35
-L=110
+L=9.1
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CVG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CVG model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -100 230 0 0 {name=MVG
 L=1.3
-W=0.5
+W=5
 body=vss
 nf=1
 mult=1

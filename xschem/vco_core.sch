@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {tank: the inductor sits outside, across tp and tn} -160 -640 0 0 0.3 0.3 {}
-T {fixed tank MIM, sets the band: 2.29 to 2.64 GHz at tt} -150 -440 0 0 0.2 0.2 {}
+T {fixed tank MIM: 2.44 GHz falls where
+steering reaches furthest at all corners} -150 -440 0 0 0.2 0.2 {}
 T {coupling halves, 200 ohm each at tt
 2.85 um is a width the generator draws,
 0.5 um its shortest length: widest lock;
@@ -223,7 +224,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 3 0 {name=CF model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 3 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -280 -480 1 0 {name=RC0
 W=2.85
 L=0.5
