@@ -36,7 +36,7 @@ build/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 
 # block benches of the review's findings, one corner at a time: make blocks CORNER=slow
-BLOCKS := vco_tune pd_duty pd_law pd_law_array mux_settle seq_drive stepcheck port_off settle
+BLOCKS := vco_tune pd_duty pd_law pd_law_array mux_settle seq_drive stepcheck port_off settle gate_noise
 blocks: all
 	@for bench in $(BLOCKS); do signoff sim benches/blocks.toml $$bench --corner $(CORNER) --schematic || exit 1; done
 

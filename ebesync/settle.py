@@ -53,12 +53,12 @@ wrdata {name}.txt d1 gate
 .endc"""
 
 
-def window_figures(time, d1, gate, stop):
+def window_figures(time, d1, gate, stop, window=WINDOW):
     """Frequency over the window ending at stop, and the gate mean over the whole periods inside it."""
     if time[-1] < stop - 1e-12:
         raise phase.MeasurementError(f"the run ended at {time[-1]:.4g} s, before {stop:.4g} s")
     edges = phase.rising_crossings(time, d1)
-    edges = edges[(edges > stop - WINDOW) & (edges <= stop)]
+    edges = edges[(edges > stop - window) & (edges <= stop)]
     frequency = phase.frequency(edges)
 
     # average over whole periods so the ripple at the carrier does not bias the mean

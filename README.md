@@ -121,6 +121,32 @@ settings and the tune found by 0.011 V, so the benches stay at the default until
 gives the gate node a shorter time constant (pending row integration). Over the 1 to 1.7 us of an array
 bench the default reads one element's frequency 0.3 to 0.4% below the converged setting.
 
+### Gate-bias noise
+
+The varactor gates hang on the shared node vg through RGP and RGN, behind the coupling MIMs, so noise on
+the gates' common mode frequency-modulates every element. The block bench `gate_noise` gives this term at a
+1 MHz offset as narrow-band FM, L = S Kv^2 / (2 fm^2). The density S comes from `.noise` of the whole array
+at its DC operating point (en held high, band-centre tune), read at element 1's gate common mode and split
+by device into the element's own RGP and RGN and everything in the bias cell. The own resistors are
+independent between the elements, so the array carries a quarter of their term, while the bias cell's is
+common to all four. We simulate the whole array because vg is loaded by all eight gate resistors, and one
+element alone reads the shared term 3.5 dB high at tt. Kv is the frequency change of one element for a
+20 mV source in series with its vg pin, over the last 60 ns of two 150 ns runs at reltol 3e-5 (at the
+array benches' reltol the gate node's charge error made Kv 6% high at fast).
+
+| figure (schematic, design runs of `gate_noise`) | tt | slow | fast |
+|---|---|---|---|
+| Kv of the gate common mode (MHz/V) | -729.1 | -738.5 | -661.4 |
+| own RGP and RGN at the gate common mode (nV/rtHz) | 1.583 | 1.267 | 1.957 |
+| bias cell at the gate common mode (nV/rtHz) | 2.685 | 2.466 | 2.945 |
+| vg itself (nV/rtHz) | 98.4 | 102.8 | 91.3 |
+| own term of one element (dBc/Hz) | -121.76 | -123.59 | -120.77 |
+| shared term (dBc/Hz) | -117.18 | -117.80 | -117.22 |
+| gate-bias term of the array, at most -124 dBc/Hz | -116.81 | -117.53 | -116.77 |
+
+The shared term sets the figure at every corner, and most of it is the flicker and channel noise of MVG,
+the small device that sets vg (review finding V2). The bench costs about 0.75 CPU-minutes a corner.
+
 The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (schematic, the
 CI run of e67b0a0; the outer detune of 0.07 V gives about 15.5 degrees a step on this core):
 
@@ -208,7 +234,7 @@ CPU-minutes and 30 minutes; runs of the block bench `settle` shared the cores th
 | `make bench BENCH=system CORNER=tt` | the main job: the whole circuit at tt with the sequencer's outputs replayed from the RTL in Icarus, ending with a table of the four outputs' phases in each state, the common frequency, each mux read against its detector and the supply power |
 | `make bench BENCH=steer CORNER=slow` | any other array bench at one corner; the figures are in `build/bench/BENCH/` |
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
-| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test, and `settle`: one element at the band centre for 3 us in four integration settings) |
+| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test, `settle`: one element at the band centre for 3 us in four integration settings, and `gate_noise`: the gate bias's phase-noise term at 1 MHz) |
 | `make crossings` | `tune`, `startup` and `steer` at ff, 1.62 V, 85 C, at ss, 1.62 V, -40 C with res and cap low, and at ff, 1.98 V, 85 C with res and cap high, then `lockrange` at ss, 1.62 V, 85 C with res and cap high (the corners are in `benches/crossings.toml`), two runs at a time |
 | `make mismatch` | `uniform` at tt over 64 mismatch samples, two at a time, then the worst spread and its sigma |
 
@@ -227,6 +253,6 @@ what is not met or not built yet, each with its reason.
 | `spice/` | the inductor model, the element and the top level, and the sequencer's co-simulation wrapper (used by the block bench `seq_drive`) |
 | `rtl/` | the test sequencer |
 | `benches/` | the array benches, the block benches and their sources, and the sequencer replay that `make` writes to `build/seq_replay.inc` |
-| `ebesync/` | phase and lock measurement, the band-centre tune search, the search benches, the coupling bench, `settle`, and the York solve of the chain |
+| `ebesync/` | phase and lock measurement, the band-centre tune search, the search benches, the coupling bench, `settle`, `gate_noise`, and the York solve of the chain |
 | `tests/` | unit tests of the measurement, and the sequencer's testbench |
 | `doc/` | design review table and design failures |
