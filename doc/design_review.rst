@@ -306,10 +306,13 @@ not been run at the corner that matters; the pending list carries those items.
        after the gate filter. vg sits under the main varactor too, so its gain is 0.5 to 0.8 GHz/V rather than
        the 110 ppm/mV of the detune share: -121 to -117 dBc/Hz from this term alone.
      - noise (row 6 margin, the stretch row)
-     - Not yet: about 100 times the area for that device at the same W/L, about 20 pF on vg, and K_vg taken as
-       K_tune + K_det in the model.
-     - Open: the model's vg term at every corner and both tune ends; a `.noise` deck of the bias cell with its
-       gate loads (model not built).
+     - vg from a res_high_po divider (about 15 and 29 kohm, 10 kohm behind vg) switched by a 20/0.5 um nfet
+       on the tail rail, with 20 pF from vg to vdd. A mirror device's gm times its load resistor stays about
+       ten at any size, so enlarging it would not have taken out the tail rail's noise.
+     - `gate_noise` (block bench, schematic, design runs of the divider before commit): the shared term is
+       -128.7, -127.6 and -131.2 dBc/Hz and the whole gate-bias term in the array -125.1, -125.0 and
+       -126.4 dBc/Hz at tt, slow and fast, with Kv at the gates -679, -773 and -502 MHz/V. The model's term
+       is still open (model not built).
    * - V3
      - Each 1.41 x 1.41 um tap resistor is 603 ohm in the kit's model, 3.16 nV/rtHz, unfiltered at 1 MHz
        (the 5.4 pF bypass puts the pole at 49 MHz). With K_tune 530 and K_det 273 MHz/V at vtune 0.5 V it gives

@@ -18,9 +18,9 @@ F_CENTRE = 2.44e9
 WINDOW = 3e-3
 SEARCH_TOLERANCE = 1e-3
 
-# first trial at each corner (the tunes found at commit e5d6fdd), and the slope for the second (read off the
-# array's tune curve at 0.3 to 0.6 V)
-GUESS_V = {"tt": 0.522, "slow": 0.488, "fast": 0.592}
+# first trial at each corner (the tunes that gate_noise found with vg from the divider, before its commit), and
+# the slope for the second (read off the array's tune curve at 0.3 to 0.6 V)
+GUESS_V = {"tt": 0.405, "slow": 0.387, "fast": 0.397}
 SLOPE_HZ_PER_V = 0.5e9
 TUNE_TRIALS = 5
 V_LOW, V_HIGH = 0.0, 1.8

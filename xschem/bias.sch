@@ -18,11 +18,11 @@ T {holds the sinks off while en is low} 700 120 0 0 0.2 0.2 {}
 T {enb is en and not boff, a NOR of enx and boff:
 it turns the tails' parking PMOS off, and with ibias
 removed it falls, so the cores and ports are off as with en low} 300 480 0 0 0.2 0.2 {}
-T {varactor gate bias vg, shared by the four cores: 64 uA into
-10 kohm sets it about 0.63 V below vdd. The gates' 0.5 Mohm
-resistors see a stiff node (their rectified current moves it
-about 1 mV), and 20 pF to vdd takes its noise at 1 MHz well
-under the gate resistors' own; nothing flows once ibias is removed} -300 280 0 0 0.2 0.2 {}
+T {varactor gate bias vg, shared by the four cores: a divider of
+about 15 and 29 kohm puts it near 0.65 vdd (10 kohm behind it,
+stiff under the gates' 0.54 Mohm resistors), and 20 pF to vdd
+filters its noise at 1 MHz. MVG is a switch on the tail rail,
+so nothing flows once ibias is removed} -300 400 0 0 0.2 0.2 {}
 N -600 -100 -520 -100 {lab=ibias}
 N -520 -100 -440 -100 {lab=ibias}
 N -440 -100 -400 -100 {lab=ibias}
@@ -100,8 +100,9 @@ N -80 160 -80 180 {lab=vg}
 N -80 180 -80 200 {lab=vg}
 N -80 180 0 180 {lab=vg}
 N 0 180 40 180 {lab=vg}
-N -120 230 -160 230 {lab=nb}
-N -80 260 -80 280 {lab=vss}
+N -80 260 -80 280 {lab=ns}
+N -120 310 -160 310 {lab=nb}
+N -80 340 -80 360 {lab=vss}
 C {devices/iopin.sym} 340 -130 3 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 80 -20 1 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -100 0 1 {name=p3 lab=ibias}
@@ -336,18 +337,25 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 80 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -100 130 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -160 230 0 0 {name=l21 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} -80 280 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -160 310 0 0 {name=l21 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} -80 360 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 230 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -80 130 0 0 {name=RB
 W=0.35
-L=9.1
+L=14.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CVG model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} -100 230 0 0 {name=MVG
-L=1.3
-W=5
+C {sky130_fd_pr/res_high_po.sym} -80 230 0 0 {name=RB2
+W=0.35
+L=26.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} -100 310 0 0 {name=MVG
+L=0.5
+W=20
 body=vss
 nf=1
 mult=1

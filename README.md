@@ -134,18 +134,21 @@ element alone reads the shared term 3.5 dB high at tt. Kv is the frequency chang
 20 mV source in series with its vg pin, over the last 60 ns of two 150 ns runs at reltol 3e-5 (at the
 array benches' reltol the gate node's charge error made Kv 6% high at fast).
 
-| figure (schematic, design runs of `gate_noise`) | tt | slow | fast |
+| figure (schematic, design runs of `gate_noise` with vg from the divider, before its commit) | tt | slow | fast |
 |---|---|---|---|
-| Kv of the gate common mode (MHz/V) | -729.1 | -738.5 | -661.4 |
-| own RGP and RGN at the gate common mode (nV/rtHz) | 1.583 | 1.267 | 1.957 |
-| bias cell at the gate common mode (nV/rtHz) | 2.685 | 2.466 | 2.945 |
-| vg itself (nV/rtHz) | 98.4 | 102.8 | 91.3 |
-| own term of one element (dBc/Hz) | -121.76 | -123.59 | -120.77 |
-| shared term (dBc/Hz) | -117.18 | -117.80 | -117.22 |
-| gate-bias term of the array, at most -124 dBc/Hz | -116.81 | -117.53 | -116.77 |
+| Kv of the gate common mode (MHz/V) | -678.9 | -773.0 | -502.3 |
+| own RGP and RGN at the gate common mode (nV/rtHz) | 1.744 | 1.371 | 2.191 |
+| bias cell at the gate common mode (nV/rtHz) | 0.768 | 0.765 | 0.776 |
+| vg itself (nV/rtHz) | 8.09 | 6.66 | 9.34 |
+| own term of one element (dBc/Hz) | -121.54 | -122.51 | -122.18 |
+| shared term (dBc/Hz) | -128.67 | -127.58 | -131.20 |
+| gate-bias term of the array, at most -124 dBc/Hz | -125.07 | -125.02 | -126.43 |
 
-The shared term sets the figure at every corner, and most of it is the flicker and channel noise of MVG,
-the small device that sets vg (review finding V2). The bench costs about 0.75 CPU-minutes a corner.
+With vg from a small mirror device through 110 kohm (the design before the divider) the shared term was
+-117.2 to -117.8 dBc/Hz and set the figure at every corner: vg carried 91 to 103 nV/rtHz, mostly MVG's
+channel and flicker noise and the tail rail's, amplified by MVG's gm times its load (review finding V2). The
+divider's 10 kohm leaves the elements' own gate resistors to set the figure, and the largest source left in
+the bias cell reaches the gates by another path than vg. The bench costs about 0.75 CPU-minutes a corner.
 
 The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (schematic, the
 CI run of e67b0a0; the outer detune of 0.07 V gives about 15.5 degrees a step on this core):

@@ -58,9 +58,32 @@ shared as (1 + ksplit)/2 and (1 - ksplit)/2 between the near and far lines). Eac
 through 540 um of 0.35 um res_high_po (about 0.54 Mohm), so the bias resistors' noise is filtered well below
 1 MHz. vg is made once, in the bias cell, by a small device on the tail rail that sinks about 6 uA through a
 res_high_po from vdd, and is shared by the four cores, because a per-core generator of that size would
-mismatch by tens of millivolts and vg moves the frequency by about 110 ppm per mV. It sits about 0.6 V below
-vdd (1.18 V at tt, 1.04 V at slow, 1.34 V at fast) and draws nothing once ibias is removed. The zero-detune
-level of the detune lines is vdetc = vdd - 1.18 V. The fixed tank MIM is 11.3 um square.
+mismatch by tens of millivolts and vg moves the frequency by about 300 ppm per mV at the band centre. The zero-detune level of the detune lines is
+vdetc = vdd - 1.18 V.
+
+## A stiff, quiet gate bias and the band centre moved
+vg now comes from a res_high_po divider of about 15 and 29 kohm from vdd, switched to vss by a 20/0.5 um
+nfet on the tail rail, with 20 pF of MIM from vg to vdd. It sits near 0.65 vdd (1.17 V at tt, 1.05 V at slow,
+1.28 V at fast) behind about 10 kohm, and nothing flows once ibias is removed. The old generator, a small
+device sinking 6 uA through 110 kohm, had its own microsecond time constant through the eight gate resistors,
+so vg crept 5 mV between 1 and 3 us after enable, which moved every element 0.16%. Its noise was also
+amplified from the tail rail, because a mirror device's gm times its load resistor is about ten whatever its
+size, and it set the gate-bias term at about -117 dBc/Hz. The divider's noise is that of its 10 kohm only. The gate resistors stay at 0.54 Mohm. A 20 mV move of the gates' common mode moves an element by 14 to
+15 MHz at the band centre (Kv at the gates about 660 to 740 MHz/V), so the gate resistors' own noise sets the
+floor on the gate-bias term, and a shorter gate time constant with resistors costs that term about as much
+as it gains in settling (see the design failures).
+
+Most of the links' amplitude term within the first microsecond comes from the gate nodes holding their
+charge: the varactors rectify the swing, and a change of amplitude moves the gates' mean before the 0.54 Mohm
+brings it back. With the gates on 5 kohm, K fell from -0.017 to -0.002 at tt. A gate bias that tracks the
+varactor threshold only moves the tune at which the tank reaches 2.44 GHz, because the varactor's operating
+point there is fixed by the capacitance the tank needs, so K stays where it is. The fixed tank MIM is
+therefore sized on the steering reach itself: at 10 um square (11.3 before) the band centre sits at a common
+tune of about 0.39, 0.25 and 0.54 V at tt, slow and fast, where the reach is best taken over the three
+corners, and the tune range still covers the band with margin at every corner.
+
+The `steer` stair now runs to 0.40 V of outer detune a sign in nine levels. At 0.25 V several runs ended with
+the array still locked, so the reach printed was the stair's rather than the array's.
 
 ## Standby and off
 With en low the sink rail of the followers is held at vss by a small NMOS in the bias cell, so only the
