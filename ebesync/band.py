@@ -14,7 +14,8 @@ from pathlib import Path
 from . import phase, post
 
 ROOT = Path.cwd()
-F_CENTRE = 2.44e9
+# the carrier the search aims at; EBESYNC_CARRIER_GHZ moves it for a run at a band edge (2.40 or 2.48)
+F_CENTRE = float(os.environ.get("EBESYNC_CARRIER_GHZ", "2.44")) * 1e9
 WINDOW = 3e-3
 SEARCH_TOLERANCE = 1e-3
 

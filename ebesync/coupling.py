@@ -19,6 +19,10 @@ WIDE_STEP_DEG = 60.0
 # load runs: the load for K, and a second one to check the amplitude law
 LOAD_OHM = 12e3
 CHECK_LOAD_OHM = 6e3
+
+# pushing run: the bias current 5% up, so the tail current follows and nothing else
+IBIAS = 50e-6
+PUSH = 0.05
 LOAD_STOP = 180e-9
 WINDOW = 50e-9
 
@@ -46,7 +50,7 @@ Vkick kg 0 pwl(0 1 {{t_kick}} 1 {{t_kick+1n}} 0)
 """
 
 
-def unit(tag, elements, lines):
+def unit(tag, elements, lines, ibias=IBIAS):
     """Supply, bias and lines of one unit. Units share no node but the ideal sources, because elements on a
     shared package supply pull one another by some 0.05% at a few MHz apart and hide K."""
     text = [f"""
@@ -56,7 +60,7 @@ Lpkg{tag} vpkg{tag} vdd{tag} 1n
 Rpkgs{tag} 0 vpkgs{tag} 0.2
 Lpkgs{tag} vpkgs{tag} vss{tag} 1n
 xdecap{tag} vdd{tag} vss{tag} {MIM} w=30 l=30 m={12 * elements}
-Ibias{tag} vbat ibias{tag} 50u
+Ibias{tag} vbat ibias{tag} {ibias:.6g}
 Rbias{tag} vbat ibias{tag} 1meg
 Cbias{tag} vbat ibias{tag} 1p
 Ren{tag} enx en{tag} 50
@@ -100,11 +104,11 @@ def free_side(name, tag, side):
     return nodes, "\n".join(f"Cw{node} {node} vss{tag} 7.5f" for node in nodes)
 
 
-def single(name, detune, level, stream):
+def single(name, detune, level, stream, ibias=IBIAS):
     """An uncoupled element in a unit of its own."""
     left, left_loads = free_side(name, name, "l")
     right, right_loads = free_side(name, name, "r")
-    return "\n".join([unit(name, 1, {detune: level}), left_loads, right_loads,
+    return "\n".join([unit(name, 1, {detune: level}, ibias), left_loads, right_loads,
                       element(name, name, detune, stream, left, right)])
 
 
@@ -138,11 +142,13 @@ def pair_deck(name, vtune, offset):
 
 
 def load_deck(name, vtune):
-    """Three elements at zero detune: u unloaded, l with LOAD_OHM across its tank, m with CHECK_LOAD_OHM."""
+    """Four elements at zero detune: u unloaded, l with LOAD_OHM across its tank, m with CHECK_LOAD_OHM, and
+    p unloaded on a bias current PUSH above the others."""
     parts = [COMMON.format(root=ROOT, vtune=vtune)]
     parts += [single(label, "zero", "{vdetc}", stream) for label, stream in (("u", 1), ("l", 2), ("m", 3))]
+    parts += [single("p", "zero", "{vdetc}", 4, IBIAS * (1 + PUSH))]
     parts += [f"Rload tlp tln {LOAD_OHM:g}", f"Rcheck tmp tmn {CHECK_LOAD_OHM:g}",
-              transient(name, "ulm", LOAD_STOP)]
+              transient(name, "ulmp", LOAD_STOP)]
     return "\n".join(parts)
 
 
@@ -171,10 +177,11 @@ def load_step(bench):
     """K, the tank's parallel resistance and the loaded Q, from the unloaded and loaded elements."""
     bench.simulate("load", f"K: one element with and without {LOAD_OHM / 1e3:g} kohm across its tank",
                    load_deck("load", bench.vtune), array=False)
-    columns = phase.read_wrdata(bench.folder / "load.txt", ["du", "dl", "dm"])
+    columns = phase.read_wrdata(bench.folder / "load.txt", ["du", "dl", "dm", "dp"])
     frequency, amplitude = free_running(columns, "du", LOAD_STOP)
     loaded, loaded_amplitude = free_running(columns, "dl", LOAD_STOP)
     _, check_amplitude = free_running(columns, "dm", LOAD_STOP)
+    pushed, _ = free_running(columns, "dp", LOAD_STOP)
     if not amplitude > loaded_amplitude > check_amplitude:
         raise phase.MeasurementError("the loads do not lower the tank's amplitude in order")
 
@@ -188,7 +195,8 @@ def load_step(bench):
     k = (loaded / frequency - 1) / (loaded_amplitude / amplitude - 1)
     post.show([f"f_unloaded_ghz = {frequency / 1e9:.6f}", f"f_loaded_ghz = {loaded / 1e9:.6f}",
                f"amp_unloaded_v = {amplitude:.5f}", f"amp_loaded_v = {loaded_amplitude:.5f}",
-               f"rp_ohm = {rp:.1f}", f"rp_check_ohm = {rp_check:.1f}", f"q = {quality:.3f}", f"k = {k:.5f}"])
+               f"rp_ohm = {rp:.1f}", f"rp_check_ohm = {rp_check:.1f}", f"q = {quality:.3f}", f"k = {k:.5f}",
+               f"pushing = {(pushed / frequency - 1) / PUSH:.5f}"])
     band.check(frequency, name="f")
     return k, quality
 

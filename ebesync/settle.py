@@ -29,12 +29,14 @@ SETTINGS = {
     "gear6": (".options method=gear reltol=1e-4", "6p"),
     "bench12": (BENCH_OPTIONS, "12p"),
     "bench6": (BENCH_OPTIONS, "6p"),
+    "fine12": (".options method=trap reltol=3e-5", "12p"),
+    "fine6": (".options method=trap reltol=3e-5", "6p"),
     "gearloose12": (".options method=gear reltol=1e-3", "12p"),
     "gearloose6": (".options method=gear reltol=1e-3", "6p"),
 }
-DEFAULT = ["trap12", "trap6", "gear12", "gear6", "bench12", "bench6"]
+DEFAULT = ["bench12", "bench6", "gear12", "gear6", "fine12", "fine6"]
 HALVING = {"trap": ("trap12", "trap6"), "gear": ("gear12", "gear6"), "bench": ("bench12", "bench6"),
-           "gearloose": ("gearloose12", "gearloose6")}
+           "gearloose": ("gearloose12", "gearloose6"), "fine": ("fine12", "fine6")}
 
 
 def settle_deck(name, options, step, vtune):
