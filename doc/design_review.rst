@@ -419,12 +419,15 @@ not been run at the corner that matters; the pending list carries those items.
        0.3, 0.6, 0.75, 0.9 and 1.2 V, and the three recorded attempts had changed the coupling resistors,
        which scale lambda and kappa alike.
      - row 1 and the locking range at every corner
-     - Not yet: K's zero moved to 2.44 GHz at every corner (the amplitude term taken out), with the
-       elements' amplitudes within about 10% of each other at 40 degrees.
-     - Open: `coupling` prints lambda, K and Phi at every corner (K -0.0168, -0.0303 and -0.0180 at tt, slow and fast in the signoff run of f302636); `steer` and `lockrange` at every
-       corner and crossing. With the tune found, `steer` reached 44.43, 37.96 and 39.63 degrees and
-       `lockrange` held 3.015, 1.856 and 3.257% at tt, slow and fast (signoff run of f302636), against
-       31.08, 27.93 and 33.71 degrees and 1.996, 1.856 and 2.428% at 0.9 V.
+     - Closed for the rows it broke, not for K itself. Most of K within the first microsecond is the varactor
+       gates' rectified offset behind their 0.54 Mohm (5 kohm gates read K -0.0024 at tt), and gates that
+       fast would put the gate-bias noise term near -115 dBc/Hz against -124. A gate bias that tracks the threshold moves only the
+       tune. So the fixed tank MIM (now 10 um) was sized on the steering reach itself, and the steer stair
+       runs to 0.40 V so that it brackets the unlock. The amplitudes at the level nearest 40 degrees are
+       within 6 to 10% of each other.
+     - `steer` reached 43.29, 45.51 and 42.40 degrees and `lockrange` held 3.178, 2.692 and 2.942% at tt, slow
+       and fast (schematic, design runs of commit 056a88d). K stays out of +-0.007 (-0.016 to -0.019,
+       `coupling`), in the pending row coupling_k with three recorded attempts.
    * - Q1
      - K (df/f per dA/A, a 12 kohm load stepped across the tank, the tail held) does not vanish at the
        varactor's C-V inflection. With an ideal threshold-replica gate bias K crossed zero at 0.66, 0.54 and
@@ -479,9 +482,13 @@ not been run at the corner that matters; the pending list carries those items.
        the drift was 0.34% at both steps, the circuit's own settling (the node displaced about 10 mV as the
        swing builds, returning over 6 us).
      - row 3 and every bench's frequency cannot be trusted to 1%
-     - Not yet in the circuit: the next design change gives the gate node a shorter time constant. The
-       benches stay trapezoidal at 12 ps, because the setting that converges costs more CPU than CI has.
-     - `settle` (block bench) at tt, slow and fast: halving the 12 ps trapezoidal step moved the frequency by
-       2.27, 2.53 and 2.01% over 3 us, and gear at reltol 1e-4 by 0.25, 0.14 and 0.38%. Trapezoidal at reltol 3e-5 moved it
-       0.043% at tt (settle's deck, design runs of a38d624), at 2.5 to 3.5 times the CPU. Open: pending row
-       integration.
+     - Partly. The shared vg now comes from a 10 kohm divider with 20 pF, because with 6 uA through 110 kohm
+       vg itself crept 5 mV between 1 and 3 us. The gate resistors stay at 0.54 Mohm: they set the gate-bias
+       noise term, -125.1 to -126.4 dBc/Hz in the array against -124 (`gate_noise`), and 5 or 50 kohm would
+       put it near -115 dBc/Hz (by hand, with the same Kv). The benches stay trapezoidal at 12 ps, because the setting that converges costs more
+       CPU than CI has.
+     - `settle` (block bench) at tt, slow and fast (design runs of 056a88d, schematic): with trapezoidal at
+       reltol 3e-5, the only setting that converged (0.033% on halving at tt), one element drifts -0.113%
+       between 1 and 3 us at tt with the gate mean 7.9 and 3.9 mV below vg, against 0.05% and 5 mV. At slow
+       and fast no setting converged within 0.1% (0.116 and 0.191% at reltol 3e-5). Open: pending rows
+       settle and integration.

@@ -382,3 +382,41 @@ at slow and 2.01% at fast, against 0.1% (`settle`, schematic), because the gate 
 and gather each step's charge error. Trapezoidal at reltol 3e-5 converges (0.043% at tt) but costs `steer`
 3.4 times the CPU, more than CI has, so the benches keep the default until the gate node gets a shorter time
 constant; the pending row integration carries it.
+
+## Most of K comes from the gate node holding its charge
+`coupling` reads K from a 12 kohm load on one element within 180 ns of enable. With the gate resistors cut
+from 0.54 Mohm to 50 kohm and 5 kohm (design runs of 9da1c69 with only RGP and RGN changed, schematic), K at
+tt went from -0.0168 to -0.0140 and -0.0024, and with 5 kohm to -0.0061 at fast and -0.0228 at slow. The
+varactors rectify the swing, and within the gate node's time constant a change of amplitude moves the gates'
+mean. A 20 mV move of the gates' common mode moves one element by 15 MHz at tt (Kv at the gates -750 MHz/V,
+diagnostic decks), so 5 kohm gates would put the gate resistors' noise at about -115 dBc/Hz in the array
+against the -124 this term is allowed. The resistors stay at 0.54 Mohm. This is the first recorded attempt at
+the cause of K; the row coupling_k stays pending.
+
+## A gate bias that tracks the threshold does not move K
+With the gates on 5 kohm at slow, raising vg by 0.1 and 0.2 V (the bias resistor shortened) moved the band
+centre's tune from 0.473 to 0.586 and 0.707 V and K from -0.0228 to -0.0225 and -0.0211 (coupling at slow,
+design runs, schematic). The varactor's operating point at 2.44 GHz is set by the capacitance the tank needs
+there, and vg only chooses the tune that reaches it, so a gate bias that follows the varactor threshold moves
+the tune and not K. Second recorded attempt.
+
+## Fixed capacitance sized on the reach
+With the fixed tank MIM at 11.3, 10 and 8.5 um square, K read -0.0168, -0.0169 and -0.0267 at tt and -0.0303,
+-0.0149 and -0.0157 at slow, and -0.0245 at fast with 10 um (coupling, design runs of 9da1c69 with CF alone
+changed, schematic). A 100 um coupling MIM instead of 70 um gave -0.0231 at tt. K at 180 ns does not follow the
+reach here: on the 0.40 V stair the reach was 45.3, 37.4 and 43.4 degrees at tt, slow and fast with 11.3 um,
+43.3, 45.3 and 42.4 with 10 um, and 41.5, 43.9 and 36.3 with 8.5 um. The MIM is now 10 um, which meets the
+steering row at every corner with 2.4 degrees to spare, but K stays out of its +-0.007. Third recorded attempt;
+coupling_k stays pending with its best figure.
+
+## The steer stair ended locked
+On the old stair to 0.25 V of outer detune the array was still locked at the last level in eight of the nine
+design runs above, so the reach printed was the stair's. The stair now runs to 0.40 V in nine levels a sign
+and every run since has lost lock inside it.
+
+## The shared gate bias crept
+With the gates on 5 kohm and gear integration, one element still fell 0.165% between 1 and 3 us while the
+gates followed vg within 0.2 mV (settle and a diagnostic deck saving every node, schematic). vg itself rose
+5.1 mV over that time: 6 uA through 110 kohm gave it a time constant of about 2.7 us with the gate network on
+it. vg now comes from a 10 kohm divider with 20 pF, which also took its noise at the gates from -117 to about
+-128 dBc/Hz (gate_noise).
