@@ -20,7 +20,9 @@ by one more reader who had no part in it, with short runs of the benches on the 
 of the array with resistive links at commit 785dea8, with six short runs of the `steer` deck at other common
 tunes, found B1 and K1. The plan's section on the coupling function and the band centre was then read by one
 more reader who had no part in it, with single-element runs and a solve of the four-element chain (Q1 to Q4),
-and one element run for 16 us showed G1. The table keeps each fault with the test or run that covers
+and one element run for 16 us showed G1. The change that answered K1 and G1 (the gate bias from a
+divider, the fixed tank MIM at 10 um and the longer `steer` stair, commits 74c49dd and 056a88d) was read by one
+more reader who had no part in it, with short decks and bench runs on the schematics (R16-1 to R16-7). The table keeps each fault with the test or run that covers
 it. "Open" in the last column means the covering run exists but does not yet pass, or has
 not been run at the corner that matters; the pending list carries those items.
 
@@ -492,3 +494,59 @@ not been run at the corner that matters; the pending list carries those items.
        between 1 and 3 us at tt with the gate mean 7.9 and 3.9 mV below vg, against 0.05% and 5 mV. At slow
        and fast no setting converged within 0.1% (0.116 and 0.191% at reltol 3e-5). Open: pending rows
        settle and integration.
+   * - R16-1
+     - At the crossing of ss, 1.62 V and -40 C with res and cap low, the tune range no longer reaches
+       2.40 GHz: 2.4018 GHz at vtune 0 V (`tune` at that crossing, review run and the rows run of
+       043c90c). The smaller fixed MIM raised every tank, and at 1.62 V the divider puts vg at 1.05 V, so
+       at ss and -40 C the main varactor is not far enough into inversion at vtune 0. At fast row 3 holds by
+       14 MHz (2.3858 GHz).
+     - row 3 at a crossing
+     - Not yet: some fixed capacitance back (between 10 and 11.3 um), weighed against the reach, or a higher
+       vg at low supply.
+     - Open: `tune` at that crossing in `make crossings`; pending row crossings.
+   * - R16-2
+     - The plan's claim that a threshold-tracking gate bias moves only the tune does not hold: the detune
+       varactors share the gate node and sit at vg - vdetc, so the divider (vg 1.284 V at fast against
+       1.394 V) took K from -0.0193 to -0.0275 at fast (Phi about 22 degrees) and from -0.0186 to -0.0153 at
+       slow, in the coupling bench's load step alone.
+     - coupling_k, row 2's margin
+     - The plan text is corrected. vg's reference stays the divider, because steering and locking range hold
+       at every corner with it.
+     - Open: `coupling` at every corner in CI; pending row coupling_k.
+   * - R16-3
+     - The minus half of the `steer` stair follows the plus half without a return to DC, and the gates keep
+       part of the jump from +0.40 to -0.05 V: run alone from DC at tt, the minus stair mirrors the plus
+       stair within 0.02 degrees, but inside the full stair its levels read 0.4 to 2.3 degrees lower
+       (minus1 9.51, 8.31, 9.19 against 10.59, 10.24, 10.61) and it stays locked one level further.
+     - row 1's figure on the minus side
+     - Not yet: the minus half as a run of its own from DC. `steer` now prints mirror1_deg, the largest
+       difference between the first levels of the two halves.
+     - Open: mirror1_deg in `steer` at every corner (1.93 degrees at tt on the design run of 056a88d).
+   * - R16-4
+     - A steered level depends on the path: at tt the level of 0.30 V a sign reads -84.9, -50.4 and -43.3
+       degrees inside the stair and -65 to -70.5, -39 and -43 degrees held from DC for 300 ns, where element 1
+       has not settled. Gate memory (6 us) and the trapezoidal charge error are not separated.
+     - row 1's figure
+     - Not yet: the reach confirmed once with levels held for several gate time constants and converged
+       integration.
+     - Open: not run; pending rows settle and integration carry the gate node.
+   * - R16-5
+     - At ss, 1.98 V and -40 C with res and cap high the 0.40 V stair still ends locked on both signs (46.38
+       and 46.45 degrees), so the reach printed there is the stair's.
+     - a lower bound reported as the reach (the row passes)
+     - `steer` prints plus_end_locked and minus_end_locked and says which side's reach is the stair's.
+     - The flags in every `steer` run; no unit test yet.
+   * - R16-6
+     - The plan text carried the tunes, Kv and K claim of the version before the divider, said the tune range
+       covers the band with margin at every corner, and still described vg as a 6 uA device.
+     - documents
+     - Corrected in the plan's changes from the review's figures.
+     - None: the corrected text was not read again by a reviewer.
+   * - R16-7
+     - V1 is still open: with ibias removed vg and the gates sit at vdd (1.98 V at fast), each gate node
+       returns through 0.49 Mohm onto about 10.6 pF (5.2 us), and with vtune at 0 V the main varactor's
+       peak \|Vgs\| is about 2.37 V and stays above 1.98 V for about 4.3 us after ibias returns (by hand from
+       the operating points).
+     - ratings on every return of ibias with en high
+     - Not yet: as in V1.
+     - Open: pending row vg_settling.

@@ -186,6 +186,14 @@ def steer(run):
     show(lines)
     show([f"reach_plus_deg = {reach(plus):.3f}", f"reach_minus_deg = {reach(minus):.3f}",
           f"reach_deg = {min(reach(plus), reach(minus)):.3f}"])
+
+    # A side still locked at its last level gives a lower bound only. The minus side follows the plus side
+    # without a return to DC, so its first level is compared with the mirror of the plus side's.
+    show([f"{name}_end_locked = {int(states[-1].all_locked)}" for name, states in (("plus", plus), ("minus", minus))])
+    for name, states in (("plus", plus), ("minus", minus)):
+        if states[-1].all_locked:
+            show([f"* the {name} side was still locked at its last level, so its reach is the stair's"])
+    show([f"mirror1_deg = {max(abs(a + b) for a, b in zip(plus[0].steps, minus[0].steps)):.3f}"])
     spreads = [amplitude_spread(run, found) for found in (furthest(plus), furthest(minus)) if found is not None]
     if not spreads:
         raise phase.MeasurementError("no steered level kept all four locked, so no amplitude spread")

@@ -56,10 +56,9 @@ The varactors' gates no longer sit on the tank. Each tank side couples through a
 onto one gate node shared by that side's main varactor (275/0.5) and split detune varactor (166/0.5 in all,
 shared as (1 + ksplit)/2 and (1 - ksplit)/2 between the near and far lines). Each gate node is biased at vg
 through 540 um of 0.35 um res_high_po (about 0.54 Mohm), so the bias resistors' noise is filtered well below
-1 MHz. vg is made once, in the bias cell, by a small device on the tail rail that sinks about 6 uA through a
-res_high_po from vdd, and is shared by the four cores, because a per-core generator of that size would
-mismatch by tens of millivolts and vg moves the frequency by about 300 ppm per mV at the band centre. The zero-detune level of the detune lines is
-vdetc = vdd - 1.18 V.
+1 MHz. vg is made once, in the bias cell (next section), and is shared by the four cores, because
+separate generators would mismatch by millivolts and vg moves the frequency by 200 to 320 ppm per mV at the
+band centre. The zero-detune level of the detune lines is vdetc = vdd - 1.18 V.
 
 ## A stiff, quiet gate bias and the band centre moved
 vg now comes from a res_high_po divider of about 15 and 29 kohm from vdd, switched to vss by a 20/0.5 um
@@ -68,19 +67,25 @@ nfet on the tail rail, with 20 pF of MIM from vg to vdd. It sits near 0.65 vdd (
 device sinking 6 uA through 110 kohm, had its own microsecond time constant through the eight gate resistors,
 so vg crept 5 mV between 1 and 3 us after enable, which moved every element 0.16%. Its noise was also
 amplified from the tail rail, because a mirror device's gm times its load resistor is about ten whatever its
-size, and it set the gate-bias term at about -117 dBc/Hz. The divider's noise is that of its 10 kohm only. The gate resistors stay at 0.54 Mohm. A 20 mV move of the gates' common mode moves an element by 14 to
-15 MHz at the band centre (Kv at the gates about 660 to 740 MHz/V), so the gate resistors' own noise sets the
+size, and it set the gate-bias term at about -117 dBc/Hz. The divider's noise is that of its 10 kohm only.
+
+The gate resistors stay at 0.54 Mohm. A 20 mV move of the gates' common mode moves an element by 10 to
+16 MHz at the band centre (Kv at the gates -679, -773 and -502 MHz/V at tt, slow and fast), so the gate
+resistors' own noise sets the
 floor on the gate-bias term, and a shorter gate time constant with resistors costs that term about as much
 as it gains in settling (see the design failures).
 
 Most of the links' amplitude term within the first microsecond comes from the gate nodes holding their
 charge: the varactors rectify the swing, and a change of amplitude moves the gates' mean before the 0.54 Mohm
-brings it back. With the gates on 5 kohm, K fell from -0.017 to -0.002 at tt. A gate bias that tracks the
-varactor threshold only moves the tune at which the tank reaches 2.44 GHz, because the varactor's operating
-point there is fixed by the capacitance the tank needs, so K stays where it is. The fixed tank MIM is
-therefore sized on the steering reach itself: at 10 um square (11.3 before) the band centre sits at a common
-tune of about 0.39, 0.25 and 0.54 V at tt, slow and fast, where the reach is best taken over the three
-corners, and the tune range still covers the band with margin at every corner.
+brings it back. With the gates on 5 kohm, K fell from -0.017 to -0.002 at tt. The gate bias mostly moves the
+tune at which the tank reaches 2.44 GHz, because the main varactor's operating point there is set by the
+capacitance the tank needs. It still moves K through the detune varactors, which share the gate node and
+sit at vg - vdetc: with vg from the divider (1.28 V at fast against 1.39 V before) K went from -0.019 to
+-0.028 at fast and from -0.019 to -0.015 at slow (review finding R16-2). The fixed tank MIM was sized on the
+steering reach itself: at 10 um square (11.3 before) the band centre sits at a common tune of about 0.40 V
+at every corner. The tune range covers 2.40 to 2.48 GHz at tt, slow and fast, but at the crossing of ss,
+1.62 V and -40 C with res and cap low it reaches down only to 2.4018 GHz at vtune 0 V (review finding
+R16-1), which some fixed capacitance back or a higher vg at low supply would mend.
 
 The `steer` stair now runs to 0.40 V of outer detune a sign in nine levels. At 0.25 V several runs ended with
 the array still locked, so the reach printed was the stair's rather than the array's.

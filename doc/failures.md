@@ -393,12 +393,14 @@ diagnostic decks), so 5 kohm gates would put the gate resistors' noise at about 
 against the -124 this term is allowed. The resistors stay at 0.54 Mohm. This is the first recorded attempt at
 the cause of K; the row coupling_k stays pending.
 
-## A gate bias that tracks the threshold does not move K
+## A gate bias that tracks the threshold moves mostly the tune
 With the gates on 5 kohm at slow, raising vg by 0.1 and 0.2 V (the bias resistor shortened) moved the band
 centre's tune from 0.473 to 0.586 and 0.707 V and K from -0.0228 to -0.0225 and -0.0211 (coupling at slow,
-design runs, schematic). The varactor's operating point at 2.44 GHz is set by the capacitance the tank needs
-there, and vg only chooses the tune that reaches it, so a gate bias that follows the varactor threshold moves
-the tune and not K. Second recorded attempt.
+design runs, schematic). The main varactor's operating point at 2.44 GHz is set by the capacitance the tank
+needs there, and vg mostly chooses the tune that reaches it. Through the detune varactors, which share the
+gate node and sit at vg - vdetc, vg still moves K: the divider's vg (0.11 V lower at fast, 0.10 V higher at
+slow than the bias before it) took K from -0.0193 to -0.0275 at fast and from -0.0186 to -0.0153 at slow
+(review finding R16-2, the coupling bench's load step alone). Second recorded attempt.
 
 ## Fixed capacitance sized on the reach
 With the fixed tank MIM at 11.3, 10 and 8.5 um square, K read -0.0168, -0.0169 and -0.0267 at tt and -0.0303,
