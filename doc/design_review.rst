@@ -519,9 +519,10 @@ not been run at the corner that matters; the pending list carries those items.
        stair within 0.02 degrees, but inside the full stair its levels read 0.4 to 2.3 degrees lower
        (minus1 9.51, 8.31, 9.19 against 10.59, 10.24, 10.61) and it stays locked one level further.
      - row 1's figure on the minus side
-     - Not yet: the minus half as a run of its own from DC. `steer` now prints mirror1_deg, the largest
-       difference between the first levels of the two halves.
-     - Open: mirror1_deg in `steer` at every corner (1.93 degrees at tt on the design run of 056a88d).
+     - `steer` runs each sign as a run of its own from DC (one deck with side = 1 or -1) and prints
+       mirror1_deg, the largest difference between the first levels of the two signs.
+     - `steer` at tt and slow (design runs before commit, schematic): mirror1_deg 0.017 and 0.230, reach
+       43.288 and 43.280 degrees on the two signs at tt, 45.755 and 45.750 at slow; every corner in CI.
    * - R16-4
      - A steered level depends on the path: at tt the level of 0.30 V a sign reads -84.9, -50.4 and -43.3
        degrees inside the stair and -65 to -70.5, -39 and -43 degrees held from DC for 300 ns, where element 1

@@ -110,11 +110,10 @@ def run_deck(bench_name):
     lines = (ROOT / path).read_text().splitlines()
     # the tester's sequence brings the kit's standard cells, which signoff supplies only to its own decks
     lines = [search.sequence_text() if line.strip() == ".include benches/sequence.inc" else line for line in lines]
-    deck = bench.folder / "run.sp"
     # the header inline, as signoff writes its own decks, so that the posts read the corner's vdd
     header = Path(bench.header).read_text().splitlines()
-    deck.write_text("\n".join([lines[0]] + header + [f".include {bench.netlist}", f".param vtune_band={vtune:.5f}"]
-                              + lines[1:] + [""]))
+    head = [lines[0]] + header + [f".include {bench.netlist}", f".param vtune_band={vtune:.5f}"]
+    (bench.folder / "run.sp").write_text("\n".join(head + lines[1:] + [""]))
     text = bench.run("run")
     # figures the deck printed itself
     post.show([f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match])
@@ -122,7 +121,16 @@ def run_deck(bench_name):
         post.show(["* the array is disabled through this bench's windows, so it has no frequency to check"])
         return
     run = post.Run(bench.folder, extra=post.EXTRA[bench_name])
-    getattr(post, bench_name)(run)
+    if bench_name == "steer":
+        # the other sign from DC as well, because the varactor gates keep part of any detune step for microseconds
+        other = [".param side=-1" if line.strip() == ".param side=1" else
+                 line.replace("wrdata waves.txt", "wrdata waves_minus.txt") for line in lines[1:]]
+        (bench.folder / "run_minus.sp").write_text("\n".join(head + other + [""]))
+        bench.run("run_minus")
+        post.steer(run, post.Run(bench.folder, extra=post.EXTRA[bench_name], waves="waves_minus.txt",
+                                 deck="run_minus.sp"))
+    else:
+        getattr(post, bench_name)(run)
     check(zero_state(run).common)
 
 

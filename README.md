@@ -111,15 +111,24 @@ way. So K alone may not set the coupling phase; the pending row coupling_k carri
 
 The array benches integrate trapezoidally at ngspice's default tolerances with a 12 ps maximum step. The
 varactor gate nodes reach their bias only through 0.54 Mohm, and that integration does not hold their
-charge: the block bench `settle` (one element at the band centre for 3 us, schematic) found that halving
-the step moved the frequency by 2.27, 2.53 and 2.01% at tt, slow and fast, and gear at reltol 1e-4 by 0.25,
-0.14 and 0.38% (design runs of the bench).
-Trapezoidal at reltol 3e-5 moved it 0.043% at tt (settle's deck with its options changed, commit a38d624),
-but `steer` at tt then took 641 CPU-seconds against 186 (402 at reltol 1e-4, 802 at reltol 1e-5 with trtol
-20), which would put CI far beyond its budget. The steering reach moved by at most 0.2 degrees between these
-settings and the tune found by 0.011 V, so the benches stay at the default until the next design change
-gives the gate node a shorter time constant (pending row integration). Over the 1 to 1.7 us of an array
-bench the default reads one element's frequency 0.3 to 0.4% below the converged setting.
+charge. The block bench `settle` runs one element at the band centre for 3 us in several settings and prints
+the drift between 1 and 3 us, the gates' mean against vg, and what halving the step does (schematic, design
+runs of commit 056a88d):
+
+| setting | tt | slow | fast |
+|---|---|---|---|
+| benches' own (trapezoidal, default reltol): halving the 12 ps step moves the frequency by | 1.12% | 2.17% | 1.30% |
+| gear, reltol 1e-4: halving moves it by | 0.36% | 0.03% | 0.31% |
+| trapezoidal, reltol 3e-5: halving moves it by | 0.033% | 0.116% | 0.191% |
+| trapezoidal, reltol 3e-5, 12 ps: drift from 1 to 3 us | -0.113% | -0.119% | -0.095% |
+| the same: gate mean against vg at 1 and 3 us | -7.9, -3.9 mV | -8.7, -5.1 mV | -5.8, -1.4 mV |
+
+Only tt converges within 0.1%, and there the element's own settling misses G1's 0.05% and 5 mV: the gate
+node is displaced about 9 mV as the swing builds and returns over about 6 us. A shorter gate time constant
+would put the gate resistors' noise above its share (next section), so the resistors stay and the rows
+settle and integration stay pending. Trapezoidal at reltol 3e-5 costs `steer` 3.4 times the CPU, beyond
+CI's budget, so the benches keep the default. Before the divider fed vg, the shared bias itself also crept
+5 mV between 1 and 3 us.
 
 ### Gate-bias noise
 
@@ -237,7 +246,7 @@ CPU-minutes and 30 minutes; runs of the block bench `settle` shared the cores th
 | `make bench BENCH=system CORNER=tt` | the main job: the whole circuit at tt with the sequencer's outputs replayed from the RTL in Icarus, ending with a table of the four outputs' phases in each state, the common frequency, each mux read against its detector and the supply power |
 | `make bench BENCH=steer CORNER=slow` | any other array bench at one corner; the figures are in `build/bench/BENCH/` |
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
-| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test, `settle`: one element at the band centre for 3 us in four integration settings, and `gate_noise`: the gate bias's phase-noise term at 1 MHz) |
+| `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test, `settle`: one element at the band centre for 3 us in six integration settings, and `gate_noise`: the gate bias's phase-noise term at 1 MHz) |
 | `make crossings` | `tune`, `startup` and `steer` at ff, 1.62 V, 85 C, at ss, 1.62 V, -40 C with res and cap low, and at ff, 1.98 V, 85 C with res and cap high, then `lockrange` at ss, 1.62 V, 85 C with res and cap high (the corners are in `benches/crossings.toml`), two runs at a time |
 | `make mismatch` | `uniform` at tt over 64 mismatch samples, two at a time, then the worst spread and its sigma |
 
