@@ -422,3 +422,9 @@ gates followed vg within 0.2 mV (settle and a diagnostic deck saving every node,
 5.1 mV over that time: 6 uA through 110 kohm gave it a time constant of about 2.7 us with the gate network on
 it. vg now comes from a 10 kohm divider with 20 pF, which also took its noise at the gates from -117 to about
 -128 dBc/Hz (gate_noise).
+
+## The steer stair's second sign carried the first
+The 0.40 V stair ran the minus sign straight after the plus sign, and the varactor gates kept part of the
+0.45 V jump between them: inside the stair the minus levels read 0.4 to 2.3 degrees below the same levels run
+from DC at tt (review finding R16-3). Each sign is now a run of its own from DC, and the first levels of the
+two signs agree within 0.017 degrees at tt and 0.230 at slow (steer, design runs, schematic).
