@@ -179,32 +179,32 @@ def amplitude_spread(run, found):
 def steer(run, minus_run):
     """The plus stair from run and the same stair on the other sign from minus_run, each from DC."""
     zero = run.state(need(run.params, "t_zero"))
-    plus, minus = stair(run, "plus"), stair(minus_run, "plus")
-    runs = {id(found): run for found in plus} | {id(found): minus_run for found in minus}
+    sides = (("plus", stair(run, "plus"), run), ("minus", stair(minus_run, "plus"), minus_run))
     lines = zero.describe("zero")
-    for name, states in (("plus", plus), ("minus", minus)):
+    for name, states, _ in sides:
         for index, found in enumerate(states, 1):
             lines += found.describe(f"{name}{index}")
     show(lines)
+    (_, plus, _), (_, minus, _) = sides
     show([f"reach_plus_deg = {reach(plus):.3f}", f"reach_minus_deg = {reach(minus):.3f}",
           f"reach_deg = {min(reach(plus), reach(minus)):.3f}"])
 
     # a side still locked at its last level gives a lower bound only; the first levels should mirror
-    show([f"{name}_end_locked = {int(states[-1].all_locked)}" for name, states in (("plus", plus), ("minus", minus))])
-    for name, states in (("plus", plus), ("minus", minus)):
+    show([f"{name}_end_locked = {int(states[-1].all_locked)}" for name, states, _ in sides])
+    for name, states, _ in sides:
         if states[-1].all_locked:
             show([f"* the {name} side was still locked at its last level, so its reach is the stair's"])
     show([f"mirror1_deg = {max(abs(a + b) for a, b in zip(plus[0].steps, minus[0].steps)):.3f}"])
-    spreads = [amplitude_spread(runs[id(found)], found) for found in (furthest(plus), furthest(minus))
-               if found is not None]
+    spreads = [amplitude_spread(side_run, furthest(states)) for _, states, side_run in sides
+               if furthest(states) is not None]
     if not spreads:
         raise phase.MeasurementError("no steered level kept all four locked, so no amplitude spread")
     show([f"amp_spread_pct = {max(spreads):.3f}"])
 
     # the amplitudes at the locked level whose mean step is nearest 40 degrees, on each side
-    near = [nearest(plus, SPREAD_STEP_DEG), nearest(minus, SPREAD_STEP_DEG)]
-    spread, found = max(((amplitude_spread(runs[id(found)], found), found) for found in near),
-                        key=lambda pair: pair[0])
+    near = [(amplitude_spread(side_run, nearest(states, SPREAD_STEP_DEG)), nearest(states, SPREAD_STEP_DEG))
+            for _, states, side_run in sides]
+    spread, found = max(near, key=lambda pair: pair[0])
     show([f"amp_spread40_pct = {spread:.3f}", f"amp_spread40_step_deg = {abs(np.mean(found.steps)):.3f}"])
 
 
