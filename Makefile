@@ -47,9 +47,9 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic --out build/bench/$(BENCH)
 	@table=build/bench/$(BENCH)/spec/$(BENCH)/$(CORNER)/table.txt; if [ -f $$table ]; then echo; cat $$table; fi
 
-# the shortest array benches at the crossings of supply and temperature, two runs at a time (long)
+# the shortest array benches and the coupling at the crossings of supply and temperature, two runs at a time (long)
 crossings: all
-	signoff sim benches/crossings.toml tune startup steer --corner fast_low_hot,slow_cold_low,fast_hot_high \
+	signoff sim benches/crossings.toml tune startup steer coupling --corner fast_low_hot,slow_cold_low,fast_hot_high \
 	  --schematic -j 2 --out build/crossings/array
 	signoff sim benches/crossings.toml lockrange --corner slow_hot_high --schematic -j 2 --out build/crossings/lockrange
 

@@ -247,7 +247,7 @@ CPU-minutes and 30 minutes; runs of the block bench `settle` shared the cores th
 | `make bench BENCH=steer CORNER=slow` | any other array bench at one corner; the figures are in `build/bench/BENCH/` |
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
 | `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test, `settle`: one element at the band centre for 3 us in six integration settings, and `gate_noise`: the gate bias's phase-noise term at 1 MHz) |
-| `make crossings` | `tune`, `startup` and `steer` at ff, 1.62 V, 85 C, at ss, 1.62 V, -40 C with res and cap low, and at ff, 1.98 V, 85 C with res and cap high, then `lockrange` at ss, 1.62 V, 85 C with res and cap high (the corners are in `benches/crossings.toml`), two runs at a time |
+| `make crossings` | `tune`, `startup`, `steer` and `coupling` at ff, 1.62 V, 85 C, at ss, 1.62 V, -40 C with res and cap low, and at ff, 1.98 V, 85 C with res and cap high, then `lockrange` at ss, 1.62 V, 85 C with res and cap high (the corners are in `benches/crossings.toml`), two runs at a time |
 | `make mismatch` | `uniform` at tt over 64 mismatch samples, two at a time, then the worst spread and its sigma |
 
 ## Required tools
