@@ -209,6 +209,63 @@ the first ports found that turning test on moved the steps at 70 mV of outer det
 production-test trial with test off against `system` in test mode, tt, schematic); it has not been repeated on
 the present ports.
 
+### Crossings at the band centre
+
+`make crossings` was run once on the design of commit e68eeb1, with `coupling` added to its first line
+(design run, schematic). Each bench found its own band-centre tune first: 0.471 V at ff, 1.62 V, 85 C,
+0.124 V at ss, 1.62 V, -40 C and 0.686 V at ff, 1.98 V, 85 C. The limits are the sign-off rows' (tune
+covering 2.40 to 2.48 GHz locked, t90 50 ns, amplitude 0.6 V, lock 200 ns, steering at least 40 deg, K
+within +-0.007). Pushing is df/f per dI/I of one element on 5% more bias current.
+
+| crossing | f at vtune 0 V, 1.8 V (GHz), locked | t90, amplitude, lock | steering reach (deg) | amplitude spread, furthest level and near 40 deg (%) | K | lambda (%) | Phi (deg) | pushing |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 85 C | 2.287, 2.629, 4/4 | 8.75 ns, 0.891 V, 60 ns | 44.93 | 33.6, 6.2 at 36.8 deg | -0.00873 (not met) | 3.439 | -7.48 | -0.0135 |
+| ss, 1.62 V, -40 C, res and cap low | 2.402 (not met), 2.775, 4/4 | 7.50 ns, 1.035 V, 60 ns | 41.32 | 35.8, 9.0 at 42.2 deg | -0.01762 (not met) | 4.024 | -14.49 | -0.0036 |
+| ff, 1.98 V, 85 C, res and cap high | 2.259, 2.615, 4/4 | 8.39 ns, 0.867 V, 60 ns (bench failed) | 39.74 (not met) | 7.5, 7.5 at 44.2 deg | -0.00139 | 2.861 | -1.29 | -0.0165 |
+
+The largest zero-detune step at both tune ends was 0.003, 0.004 and 0.006 deg, and the loaded Q 7.52, 7.33
+and 8.07. At the locking-range crossing (ss, 1.62 V, 85 C, res and cap high) `lockrange` held 2.369% with its
+first unlocked state at 2.428%, 2.5% above, so that crossing meets at least 2% with an unlocked state within
+5% (tune 0.530 V, array at 2.4406 GHz).
+
+Three figures miss. At ss, -40 C with res and cap low the locked frequency at vtune 0 V is 2.402 GHz, so the
+tune range does not reach 2.40 GHz there. K misses at the two crossings other than ff, 1.98 V. The steering
+reach at ff, 1.98 V is 39.74 deg. The `startup` run at ff, 1.98 V printed the figures above but then failed,
+because the array ran at 2.4308 GHz, 0.38% below the carrier and outside the +-0.3% window, although the tune
+search had put one element at 2.4400 GHz (`steer` at the same crossing ran at 2.4364 GHz at zero detune).
+Because that line failed, make stopped before `lockrange`, and its line of the Makefile was then run by hand.
+The pushing at the two ff crossings is about three times the design review's 0.005 (pending row
+vco_tune.dfdi). As at the sign-off corners, the wide pair's even term gives Phi of the opposite sign (+13.8,
++25.7 and +11.4 deg) to the 2 Q K figures in the table.
+
+### Steering at the band edges
+
+`steer` was run once at tt with the band search aimed at each band edge (`EBESYNC_CARRIER_GHZ=2.40` and
+`2.48`, design runs of commit e68eeb1, schematic). The amplitude spread is read at the locked level whose mean
+step is nearest 40 degrees.
+
+| carrier (GHz) | tune (V) | array at zero detune (GHz) | reach (deg) | steps at the last locked level, plus and minus side (deg) | amplitude spread near 40 deg (%) |
+|---|---|---|---|---|---|
+| 2.40 | 0.326 | 2.3994 | 43.06 | -88.5, -50.4, -43.1 and 43.3, 50.7, 87.2 | 5.1 at 37.1 deg |
+| 2.48 | 0.478 | 2.4777 | 43.74 | -88.5, -50.6, -43.7 and 43.8, 50.4, 86.0 | 5.3 at 39.0 deg |
+
+Both edges reach more than 40 degrees. At the furthest locked level the amplitudes spread by 35.6 and 32.7%,
+and the array runs about 2% below its zero-detune frequency (2.349 and 2.429 GHz). The bench checks the
+frequency at zero detune only.
+
+### Mismatch over 64 samples
+
+`uniform` was run at tt over 64 mismatch samples as `make mismatch` runs it, two at a time (design run of
+commit e68eeb1, schematic). The worst spread of the three steps at 30 degrees is 5.773 degrees (sample 31),
+with a mean of 3.240 and a sigma of 0.803, so all 64 samples met the 6-degree row, but with little margin.
+Every sample measured. The mean step ran from 28.51 to 30.38 degrees, and every sample's array ran within
+-0.20 to +0.12% of 2.44 GHz. The run's sample with no mismatch read a spread of 3.273 degrees against the
+own 2-degree row even_steps, so `signoff sim` exited with status 1.
+
+These runs took 43.4 CPU-minutes for the crossings (37.1 for the first line, 6.4 for `lockrange`), 4.7 and
+5.5 for the two band edges and 103.1 for the mismatch run (user plus system from `/usr/bin/time`, with other
+work sharing the cores).
+
 ## Simulation cost
 
 The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores for the whole `.ci/run`. ngspice's time
