@@ -46,42 +46,48 @@ with the array's loads at 2.44 GHz (one or two runs of 120 ns), then starts the 
 prints the tune and the frequency it ran at, and fails outside 2.44 GHz +- 0.3%. The tune is never moved
 inside a run, because the varactor gates keep part of any move for about 6 us. With mismatch one element's
 frequency sits up to 2% from the array's, so `uniform` also retunes on the array's own frequency between its
-detune trials. `tune` alone sweeps 0 to 1.8 V. The tunes found were 0.522, 0.488 and 0.592 V at tt, slow
-and fast. At zero detune every array bench ran within 0.08% of 2.44 GHz (`stress`, one element at its 8 ps
-step, within 0.18%), and `uniform`, judged in its state steered to 30 degrees, within 0.2%.
+detune trials. `tune` alone sweeps 0 to 1.8 V. The tunes found were 0.405, 0.387 and 0.397 V at tt, slow
+and fast, and at zero detune every array bench ran within 0.1% of 2.44 GHz. `steer` runs each sign of its
+stair from DC, to 0.40 V of outer detune in nine levels.
 
 Every figure below comes from the schematic (no layout is drawn yet); the model is not built yet. Unless the
-last column says otherwise, it was printed by the `.ci/run` of commit e67b0a0 on a clean clone (the `signoff run` of f302636 gave the
-same figures but one, the steps' spread at fast, 2.998).
-`signoff/pending` lists what is not met, with its best figure and the figure at vtune 0.9 V, where the
-benches ran before (2.61 GHz at tt, outside the band).
+last column says otherwise, it was printed by the `.ci/run` of commit 9eafb59 on a clean clone. The commits
+after it change only documents, the pending reasons, the crossings' configuration and the form of `steer`'s
+post, whose printed figures were checked unchanged on two design runs. `signoff/pending` lists what is not
+met, with its best figure.
 
 | figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
-| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg (not met at slow, fast) | 44.43 | 37.96 | 39.63 | `steer`, CI e67b0a0 |
-| amplitude spread of the four outputs at that level, (max - min) / mean | stated | 26.2% | 5.2% | 14.0% | `steer`, CI e67b0a0 |
-| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.006 | 0.004 | 0.008 | `tune`, CI e67b0a0 |
-| locked frequency at vtune 0 V | at most 2.40 GHz | 2.276 | 2.222 | 2.326 | `tune`, CI e67b0a0 |
-| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.619 | 2.537 | 2.688 | `tune`, CI e67b0a0 |
-| locking range, largest symmetric free-running detune held locked | at least 2% (not met at slow) | 3.015 | 1.856 | 3.257 | `lockrange`, CI e67b0a0 |
-| first unlocked stair level above it | within 5% above | 3.091 | 1.900 | 3.338 | `lockrange`, CI e67b0a0 |
-| start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 7.0, 0.891, 60 | | `startup`, CI e67b0a0 |
-| spread of the three steps at 30 deg with no mismatch | at most 2 deg (own, not met at tt, fast) | 3.132 | 1.437 | 3.028 | `uniform`, CI e67b0a0 |
-| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 4.694 | | | `uniform` in CI, e67b0a0 |
-| mean step of the uniform run, 16 samples | 27 to 33 deg | 29.44 to 31.25 | | | `uniform` in CI, e67b0a0 |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element through the en and test_en edges, lines at both ends | at most 1.98 V (own, not met at fast) | 1.847 | 1.719 | 2.018 | `stress`, CI e67b0a0 |
-| standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.840 | 0.847 | 0.834 | `standby`, CI e67b0a0 |
-| current with ibias removed, en low or high | at most 10 uA (own) | 0.053 | 0.058 | 0.356 | `standby`, CI e67b0a0 |
-| supply power, locked and steered, test mode | at most 72 mW (tt) | 49.23 | | | `system`, CI e67b0a0 |
-| production test: worst \|read - transient\| over the pairs and both signs, for 20, 30 and 40 deg | at most 5 deg (not met at slow, fast 40) | 1.34, 1.35, 1.03 | 24.7, 36.7, 48.2 | 2.04, 3.67, 6.20 | `prodtest`, CI e67b0a0 |
-| production test: worst \|step - target\| | at most 2 deg (not met) | 1.49, 3.39, 6.54 | 0.40, 2.54, 5.28 | 1.87, 3.45, 6.49 | `prodtest`, CI e67b0a0 |
-| K at the band centre, df/f per dA/A with the tail held | within +-0.007 (own, not met) | -0.0168 | -0.0303 | -0.0180 | `coupling`, CI e67b0a0 |
+| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg | 43.28 | 45.75 | 42.40 | `steer`, CI 9eafb59 |
+| amplitude spread of the four outputs at that level, (max - min) / mean | stated | 31.8% | 27.7% | 32.3% | `steer`, CI 9eafb59 |
+| amplitude spread at the locked level nearest 40 deg (its mean step) | within about 10% (plan) | 5.0% (37.6) | 4.7% (38.8) | 6.1% (36.9) | `steer`, CI 9eafb59 |
+| largest difference of the two signs' first levels from mirrored | stated | 0.017 | 0.230 | 0.052 | `steer`, CI 9eafb59 |
+| largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.005 | 0.004 | 0.007 | `tune`, CI 9eafb59 |
+| locked frequency at vtune 0 V | at most 2.40 GHz | 2.327 | 2.272 | 2.386 | `tune`, CI 9eafb59 |
+| locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.696 | 2.611 | 2.778 | `tune`, CI 9eafb59 |
+| locking range, largest symmetric free-running detune held locked | at least 2% | 3.178 | 2.692 | 2.942 | `lockrange`, CI 9eafb59 |
+| first unlocked stair level above it | within 5% above | 3.257 | 2.760 | 3.015 | `lockrange`, CI 9eafb59 |
+| start-up to 90% amplitude, smallest amplitude, lock (worse seed case) | 50 ns, 0.6 V, 200 ns | | 7.1, 0.936, 60 | | `startup`, CI 9eafb59 |
+| spread of the three steps at 30 deg with no mismatch | at most 2 deg (own, not met at tt, slow) | 3.273 | 3.535 | 1.691 | `uniform`, CI 9eafb59 |
+| spread of the three steps at 30 deg, worst of 16 mismatch samples | at most 6 deg | 4.582 | | | `uniform` in CI, 9eafb59 |
+| mean step of the uniform run, 16 samples | 27 to 33 deg | 28.81 to 30.37 | | | `uniform` in CI, 9eafb59 |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in an element through the en and test_en edges, lines at both ends | at most 1.98 V (own, not met at fast) | 1.832 | 1.724 | 2.018 | `stress`, CI 9eafb59 |
+| standby margin: four tails plus 1 mA, less the standby current | at least 0 mA (own) | 0.804 | 0.817 | 0.790 | `standby`, CI 9eafb59 |
+| current with ibias removed, en low or high | at most 10 uA (own) | 0.009 | 0.014 | 0.347 | `standby`, CI 9eafb59 |
+| supply power, locked and steered, test mode | at most 72 mW (tt) | 49.23 | | | `system`, CI 9eafb59 |
+| production test: worst \|read - transient\| over the pairs and both signs, for 20, 30 and 40 deg | at most 5 deg (not met at slow, fast 40) | 1.04, 1.01, 0.55 | 22.5, 36.5, 47.7 | 2.00, 3.54, 6.39 | `prodtest`, CI 9eafb59 |
+| production test: worst \|step - target\| | at most 2 deg (not met) | 2.61, 3.22, 6.53 | 1.07, 2.51, 6.26 | 1.87, 2.85, 5.56 | `prodtest`, CI 9eafb59 |
+| K at the band centre, df/f per dA/A with the tail held, within 180 ns of enable | within +-0.007 (own, not met) | -0.0177 | -0.0133 | -0.0270 | `coupling`, CI 9eafb59 |
+| pushing, df/f per dI/I of one element on 5% more bias | 0.005 (review budget, not met) | -0.0122 | -0.0152 | -0.0132 | `coupling`, CI 9eafb59 |
+| gate-bias phase-noise term of the array at 1 MHz | at most -124 dBc/Hz (own) | -125.07 | -125.02 | -126.43 | `gate_noise`, design runs of 056a88d |
 
-At the band centre the steering reach and the locking range are much larger than at 0.9 V (31.08 deg and
-1.996% at tt), because the links' amplitude term is smaller there, but it is not zero: the steps grade along
-the chain, so the steps at 30 degrees spread by 3 degrees at tt and fast, and the production test's worst
-step misses its target. Taking that term out is the next design change. The production test at 40 degrees
-now has a figure at fast.
+The fixed tank MIM is sized so that 2.44 GHz falls where the steering reach is best over the three corners,
+and with it steering and the locking range are met at every corner. The links' amplitude term is not out: K
+read within 180 ns of enable is -0.013 to -0.027, mostly the varactor gates' rectified offset behind their
+0.54 Mohm, so the steps still grade along the chain and the steps at 30 degrees spread by 3.3 to 3.5 degrees
+at tt and slow. The production test at 40 degrees has a figure at every corner. `make crossings` was run on
+e68eeb1 (below); there the steering reach is 39.74 degrees at ff, 1.98 V, 85 C, and the tune range stops at
+2.402 GHz at ss, 1.62 V, -40 C with res and cap low.
 
 ### The coupling
 
@@ -89,23 +95,24 @@ now has a figure at fast.
 two elements on one link at three differential detunes, sin x = dw / (2 lambda). K and the loaded Q come from
 one element with a 12 kohm load across its tank, the tail held, and kappa/lambda = 2 Q K. The York solve of
 the four-element chain (`ebesync/york.py`) then predicts the reach, the locking range and the spread at 30
-degrees (schematic, CI run of e67b0a0):
+degrees (schematic, CI run of 9eafb59):
 
 | | tt | slow | fast |
 |---|---|---|---|
-| lambda, % of the carrier | 3.233 | 2.763 | 3.863 |
-| K | -0.0168 | -0.0303 | -0.0180 |
-| loaded Q | 8.03 | 9.11 | 7.62 |
-| Phi = atan(kappa / lambda), deg | -15.1 | -28.9 | -15.3 |
-| York reach, deg (measured by `steer`) | 51.5 (44.4) | 32.2 (38.0) | 51.2 (39.6) |
-| York locking range, % (`lockrange`) | 3.30 (3.02) | 3.14 (1.86) | 3.95 (3.26) |
-| York spread at 30 deg, deg (`uniform`, no mismatch) | 2.97 (3.13) | 4.67 (1.44) | 3.00 (3.03) |
+| lambda, % of the carrier | 3.335 | 2.831 | 3.904 |
+| K | -0.0177 | -0.0133 | -0.0270 |
+| loaded Q | 7.26 | 8.79 | 7.47 |
+| Phi = atan(kappa / lambda), deg | -14.4 | -13.1 | -22.0 |
+| York reach, deg (measured by `steer`) | 52.4 (43.3) | 54.1 (45.8) | 41.8 (42.4) |
+| York locking range, % (`lockrange`) | 3.39 (3.18) | 2.86 (2.69) | 4.17 (2.94) |
+| York spread at 30 deg, deg (`uniform`, no mismatch) | 2.91 (3.27) | 2.78 (3.54) | 3.75 (1.69) |
+| even term of a pair stepped to about 60 deg, % of the carrier | +1.51 | +0.94 | +0.97 |
 
-Checked once against the `steer` stair at tt (commit ed6c63e), the York chain's mean step agrees within
-about 2 degrees up to 0.13 V of outer detune, but with kappa = 2 Q K it grades the steps the wrong way along
-the chain. A pair stepped to about 60 degrees reads an even term of +1.05% of the carrier at tt and +1.41%
-at fast (CI run of e67b0a0), where 2 Q K lambda gives -0.87 and -1.06%, and with that kappa the York chain grades the right
-way. So K alone may not set the coupling phase; the pending row coupling_k carries this.
+K read within 180 ns is not the steady state: with the gate resistors cut to 5 kohm, K fell to -0.0024 at
+tt, so most of it is the gates' rectified offset, which returns over about 6 us (design failures). The pair
+stepped to about 60 degrees still reads an even term of the opposite sign to 2 Q K lambda, so with 2 Q K the
+York chain grades the steps the wrong way along the chain, and K alone does not set the coupling phase
+(pending row coupling_k).
 
 ### Integration
 
@@ -160,25 +167,25 @@ divider's 10 kohm leaves the elements' own gate resistors to set the figure, and
 the bias cell reaches the gates by another path than vg. The bench costs about 0.75 CPU-minutes a corner.
 
 The main command (`make bench BENCH=system CORNER=tt`) ends with a table like this one (schematic, the
-CI run of e67b0a0; the outer detune of 0.07 V gives about 15.5 degrees a step on this core):
+CI run of 9eafb59; the outer detune of 0.07 V gives about 15 degrees a step on this core):
 
 ```
 state    out1     out2     out3     out4     f (GHz)   locked
-zero       0.00     0.00     0.01     0.01     2.4393     4/4
-plus       0.00   -15.94   -31.33   -46.88     2.4385     4/4
-minus      0.00    15.47    30.77    46.62     2.4383     4/4
+zero       0.00     0.00     0.00     0.00     2.4371     4/4
+plus       0.00   -15.00   -29.45   -44.22     2.4361     4/4
+minus      0.00    14.71    29.07    44.00     2.4357     4/4
 phases in degrees against out1, over the last 50 ns of each state's reads
 
 read  state  channel  tp (V)    detector (V)  error (%)
-1     zero   PD12     0.14611   0.14602       0.0601
-2     zero   PD23     0.14616   0.14622       0.0409
-3     zero   PD34     0.14682   0.14683       0.0126
-4     plus   PD12     0.11956   0.11950       0.0435
-5     plus   PD23     0.12006   0.12005       0.0068
-6     plus   PD34     0.12002   0.12007       0.0461
-7     minus  PD12     0.17215   0.17219       0.0254
-8     minus  PD23     0.17215   0.17214       0.0043
-9     minus  PD34     0.17470   0.17465       0.0274
+1     zero   PD12     0.14792   0.14795       0.0178
+2     zero   PD23     0.14797   0.14799       0.0086
+3     zero   PD34     0.14861   0.14864       0.0213
+4     plus   PD12     0.12279   0.12280       0.0102
+5     plus   PD23     0.12343   0.12337       0.0438
+6     plus   PD34     0.12311   0.12309       0.0203
+7     minus  PD12     0.17271   0.17268       0.0217
+8     minus  PD23     0.17243   0.17240       0.0179
+9     minus  PD34     0.17485   0.17490       0.0280
 
 supply power 49.23 mW, from the first start to the end of the run
 ```
@@ -212,7 +219,8 @@ the present ports.
 ### Crossings at the band centre
 
 `make crossings` was run once on the design of commit e68eeb1, with `coupling` added to its first line
-(design run, schematic). Each bench found its own band-centre tune first: 0.471 V at ff, 1.62 V, 85 C,
+(design run, schematic). Its `steer` runs, and the band-edge runs below, still ran both signs of the stair in
+one run, before each sign got a run of its own from DC (review finding R16-3). Each bench found its own band-centre tune first: 0.471 V at ff, 1.62 V, 85 C,
 0.124 V at ss, 1.62 V, -40 C and 0.686 V at ff, 1.98 V, 85 C. The limits are the sign-off rows' (tune
 covering 2.40 to 2.48 GHz locked, t90 50 ns, amplitude 0.6 V, lock 200 ns, steering at least 40 deg, K
 within +-0.007). Pushing is df/f per dI/I of one element on 5% more bias current.
@@ -280,8 +288,8 @@ commits a38d624 to 514d5c0 (every array bench includes its tune search of one or
 | `system`, 1.72 us in test mode | 3 | 4.7 |
 | `prodtest`, one to three 240 ns trials with test off, then the 1.72 us read sequence | 9 | 6.0 at 30 deg |
 | `lockrange`, one element, then two stairs | 3 | 5.7 |
-| `steer`, 1.28 us with test off | 3 | 3.0 to 3.1 at tt, slow and fast |
-| `coupling`, six runs of one or two elements | 3 | 3.1 to 3.4 (printed by the bench) |
+| `steer`, two runs of 1.01 us with test off, one a sign | 3 | not timed alone since the stair was split; 3.0 to 3.1 for the single 1.28 us run before |
+| `coupling`, six runs of one, two or four elements | 3 | 2.76 to 3.02 (printed by the bench, CI 9eafb59) |
 | `tune`, two runs of 420 ns (no tune search) | 3 | 2.5 (commit 6f11605) |
 | `uniform`, 16 mismatch samples at tt, one or two array trials each | 16 | 1.9 a sample, eight at a time |
 | `uniform` with no mismatch (row even_steps) | 3 | 1.5 |
@@ -290,11 +298,11 @@ commits a38d624 to 514d5c0 (every array bench includes its tune search of one or
 | `standby`, 64 us of the array at a 5 ns step | 3 | 0.45 |
 | `seq` | 1 | under 0.1 |
 
-The `signoff run` of commit f302636 (before `uniform` retuned on the array, so its mismatch samples made one
-trial each) took 172.6 CPU-minutes and 1716 s of wall time with other work sharing the cores. The `.ci/run` of commit e67b0a0
-on a clean clone, with an empty HOME, on this 8-core machine took 1780 s of wall time and 182.6 CPU-minutes
-(user plus system of its children, as `times` printed them) and ended SIGNOFF OPEN, within the budget of 200
-CPU-minutes and 30 minutes; runs of the block bench `settle` shared the cores through it.
+The `.ci/run` of commit 9eafb59 on a clean clone, with an empty HOME, on this 8-core machine took 1225 s of
+wall time and 156.2 CPU-minutes (user plus system of its children, as `times` printed them) and ended SIGNOFF
+OPEN with exit status 0, within the budget of 200 CPU-minutes and 30 minutes. One run of another job shared
+the cores for its first minutes. The `.ci/run` of e67b0a0 before it took 1780 s and 182.6 CPU-minutes with
+runs of the block bench `settle` sharing the cores.
 
 ## Commands
 
