@@ -427,9 +427,10 @@ not been run at the corner that matters; the pending list carries those items.
        tune. So the fixed tank MIM (now 10 um) was sized on the steering reach itself, and the steer stair
        runs to 0.40 V so that it brackets the unlock. The amplitudes at the level nearest 40 degrees are
        within 6 to 10% of each other.
-     - `steer` reached 43.29, 45.51 and 42.40 degrees and `lockrange` held 3.178, 2.692 and 2.942% at tt, slow
-       and fast (schematic, design runs of commit 056a88d). K stays out of +-0.007 (-0.016 to -0.019,
-       `coupling`), in the pending row coupling_k with three recorded attempts.
+     - `steer` reached 43.28, 45.75 and 42.40 degrees and `lockrange` held 3.178, 2.692 and 2.942% at tt, slow
+       and fast (schematic, CI run of commit 9eafb59). K stays out of +-0.007 (-0.0177, -0.0133 and -0.0270,
+       `coupling`), in the pending row coupling_k with three recorded attempts, and the steps at 30 degrees
+       still spread 3.3 and 3.5 degrees at tt and slow (pending row even_steps).
    * - Q1
      - K (df/f per dA/A, a 12 kohm load stepped across the tank, the tail held) does not vanish at the
        varactor's C-V inflection. With an ideal threshold-replica gate bias K crossed zero at 0.66, 0.54 and

@@ -87,8 +87,10 @@ at every corner. The tune range covers 2.40 to 2.48 GHz at tt, slow and fast, bu
 1.62 V and -40 C with res and cap low it reaches down only to 2.4018 GHz at vtune 0 V (review finding
 R16-1), which some fixed capacitance back or a higher vg at low supply would mend.
 
-The `steer` stair now runs to 0.40 V of outer detune a sign in nine levels. At 0.25 V several runs ended with
-the array still locked, so the reach printed was the stair's rather than the array's.
+The `steer` stair now runs to 0.40 V of outer detune a sign in nine levels, each sign in a run of its own from
+DC. At 0.25 V several runs ended with the array still locked, so the reach printed was the stair's rather than
+the array's, and a second sign that followed the first inside one run carried part of the jump between them
+on the varactor gates.
 
 ## Standby and off
 With en low the sink rail of the followers is held at vss by a small NMOS in the bias cell, so only the

@@ -428,3 +428,11 @@ The 0.40 V stair ran the minus sign straight after the plus sign, and the varact
 0.45 V jump between them: inside the stair the minus levels read 0.4 to 2.3 degrees below the same levels run
 from DC at tt (review finding R16-3). Each sign is now a run of its own from DC, and the first levels of the
 two signs agree within 0.017 degrees at tt and 0.230 at slow (steer, design runs, schematic).
+
+## Tune range short of 2.40 GHz at one crossing (open)
+With the fixed tank MIM at 10 um, the tune range at ss, 1.62 V, -40 C with res and cap low stops at 2.4018 GHz
+at vtune 0 V (tune at that crossing, review run of 056a88d and `make crossings` on e68eeb1, schematic), against
+2.40 at most. The smaller MIM raised every tank, and at 1.62 V the divider puts vg at 1.05 V, so at ss and
+-40 C the main varactor is not far enough into inversion at vtune 0 V (review finding R16-1). Some fixed
+capacitance back or a higher vg at low supply would mend it, and both move the steering reach, so neither was
+tried in this change; the sign-off corners hold (2.327, 2.272 and 2.386 GHz, CI run of 9eafb59).
