@@ -86,7 +86,8 @@ and with it steering and the locking range are met at every corner. The links' a
 read within 180 ns of enable is -0.013 to -0.027, mostly the varactor gates' rectified offset behind their
 0.54 Mohm, so the steps still grade along the chain and the steps at 30 degrees spread by 3.3 to 3.5 degrees
 at tt and slow. The production test at 40 degrees has a figure at every corner. `make crossings` was run on
-e68eeb1 (below); there the steering reach is 39.74 degrees at ff, 1.98 V, 85 C, and the tune range stops at
+e68eeb1 (below); there the steering reach is 39.74 degrees at ff, 1.98 V, 85 C (39.98 with each sign from
+DC), and the tune range stops at
 2.402 GHz at ss, 1.62 V, -40 C with res and cap low.
 
 ### The coupling
@@ -238,7 +239,8 @@ first unlocked state at 2.428%, 2.5% above, so that crossing meets at least 2% w
 
 Three figures miss. At ss, -40 C with res and cap low the locked frequency at vtune 0 V is 2.402 GHz, so the
 tune range does not reach 2.40 GHz there. K misses at the two crossings other than ff, 1.98 V. The steering
-reach at ff, 1.98 V is 39.74 deg. The `startup` run at ff, 1.98 V printed the figures above but then failed,
+reach at ff, 1.98 V is 39.74 deg, and 39.98 deg with each sign of the stair run from DC (design run of
+commit 39a2b6b, schematic). The `startup` run at ff, 1.98 V printed the figures above but then failed,
 because the array ran at 2.4308 GHz, 0.38% below the carrier and outside the +-0.3% window, although the tune
 search had put one element at 2.4400 GHz (`steer` at the same crossing ran at 2.4364 GHz at zero detune).
 Because that line failed, make stopped before `lockrange`, and its line of the Makefile was then run by hand.
