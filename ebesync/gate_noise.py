@@ -169,20 +169,8 @@ def gate_noise_densities(bench, vtune):
 def kv_deck(name, vtune, offset):
     # the offset sits between the bias cell's vg and this element's pin only
     sources = rewired("benches/element_sources.inc", r"^(x1\s.*?\s)vg(\s)", r"\1vg_element\2")
-    return f"""
-.param t_stop={T_STOP:.4g}
-{sources}
-{KV_OPTIONS}
-Vtune vtunex 0 {vtune:.5f}
-Vdet1 vdet1x 0 {{vdetc}}
-Vgate_offset vg_element vg {offset:.4f}
-.save v(out1p) v(out1n) v(x1.xcore.gp) v(x1.xcore.gn) v(vg)
-.tran 12p {{t_stop}} 0 12p
-{phase.RUN_FOR_WRDATA}
-let d1 = v(out1p) - v(out1n)
-let gate = (v(x1.xcore.gp) + v(x1.xcore.gn)) / 2 - v(vg)
-wrdata {name}.txt d1 gate
-.endc"""
+    return settle.settle_deck(name, KV_OPTIONS, "12p", vtune, T_STOP, sources,
+                              [f"Vgate_offset vg_element vg {offset:.4f}"])
 
 
 def element_run(bench, name, vtune, offset):

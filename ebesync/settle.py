@@ -39,13 +39,17 @@ HALVING = {"trap": ("trap12", "trap6"), "gear": ("gear12", "gear6"), "bench": ("
            "gearloose": ("gearloose12", "gearloose6"), "fine": ("fine12", "fine6")}
 
 
-def settle_deck(name, options, step, vtune):
+def settle_deck(name, options, step, vtune, t_stop=T_STOP, sources=None, extra=()):
+    """One element from DC at vtune, writing its output d1 and its gates' mean against vg to NAME.txt; sources
+    replaces the element's usual sources file and extra adds lines after the lines' sources."""
+    sources = sources or f".include {ROOT}/benches/element_sources.inc"
+    lines = "".join(f"\n{line}" for line in extra)
     return f"""
-.param t_stop={T_STOP:.4g}
-.include {ROOT}/benches/element_sources.inc
+.param t_stop={t_stop:.4g}
+{sources}
 {options}
 Vtune vtunex 0 {vtune:.5f}
-Vdet1 vdet1x 0 {{vdetc}}
+Vdet1 vdet1x 0 {{vdetc}}{lines}
 .save v(out1p) v(out1n) v(x1.xcore.gp) v(x1.xcore.gn) v(vg)
 .tran {step} {{t_stop}} 0 {step}
 {phase.RUN_FOR_WRDATA}
