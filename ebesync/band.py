@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import phase, post
@@ -83,6 +84,17 @@ def find_tune(bench):
     return vtune
 
 
+def gate_switch(text, limit_ps=1.0):
+    """steer's deck switches the varactor gate resistors at set times and prints how far the worst switch
+    landed from its time; a missing or late figure fails the run."""
+    found = [float(match[2]) for match in map(FIGURE.match, text.splitlines())
+             if match and match[1] == "gate_switch_miss_ps"]
+    if len(found) != 1:
+        raise phase.MeasurementError("the steer deck printed no gate_switch_miss_ps")
+    if not found[0] <= limit_ps:
+        raise phase.MeasurementError(f"a gate resistor switch landed {found[0]:.3g} ps from its time")
+
+
 def check(frequency, name="f"):
     """Print the array's frequency and fail outside the band-centre window."""
     error = frequency / F_CENTRE - 1
@@ -114,7 +126,17 @@ def run_deck(bench_name):
     header = Path(bench.header).read_text().splitlines()
     head = [lines[0]] + header + [f".include {bench.netlist}", f".param vtune_band={vtune:.5f}"]
     (bench.folder / "run.sp").write_text("\n".join(head + lines[1:] + [""]))
-    text = bench.run("run")
+    if bench_name == "steer":
+        # the other sign from DC as well, because the varactor gates keep part of any detune step for microseconds
+        other = [".param side=-1" if line.strip() == ".param side=1" else
+                 line.replace("wrdata waves.txt", "wrdata waves_minus.txt") for line in lines[1:]]
+        (bench.folder / "run_minus.sp").write_text("\n".join(head + other + [""]))
+        with ThreadPoolExecutor(2) as pool:
+            text, text_minus = pool.map(bench.run, ["run", "run_minus"])
+        for log in (text, text_minus):
+            gate_switch(log)
+    else:
+        text = bench.run("run")
     # figures the deck printed itself
     post.show([f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match])
     if zero_state is None:
@@ -122,11 +144,6 @@ def run_deck(bench_name):
         return
     run = post.Run(bench.folder, extra=post.EXTRA[bench_name])
     if bench_name == "steer":
-        # the other sign from DC as well, because the varactor gates keep part of any detune step for microseconds
-        other = [".param side=-1" if line.strip() == ".param side=1" else
-                 line.replace("wrdata waves.txt", "wrdata waves_minus.txt") for line in lines[1:]]
-        (bench.folder / "run_minus.sp").write_text("\n".join(head + other + [""]))
-        bench.run("run_minus")
         post.steer(run, post.Run(bench.folder, extra=post.EXTRA[bench_name], waves="waves_minus.txt",
                                  deck="run_minus.sp"))
     else:

@@ -20,6 +20,8 @@ READ_TOLERANCE = 0.01
 RAIL_TOLERANCE = 0.1
 # steered state at which the amplitudes are compared
 SPREAD_STEP_DEG = 40.0
+# the three steps of a constant progression agree within this
+CONSTANT_SPREAD_DEG = 6.0
 
 
 def number(text):
@@ -170,6 +172,28 @@ def reach(states):
     return 0.0 if found is None else abs(phase.smallest(found.steps))
 
 
+def step_spread(found):
+    return float(max(found.steps) - min(found.steps))
+
+
+def constant_reach(zero, states, tolerance=CONSTANT_SPREAD_DEG):
+    """Largest mean step up to which every level from the zero state keeps all four locked with its three
+    steps within tolerance. Where a locked level first spreads wider, the mean step at which the spread reaches
+    tolerance is interpolated from the level below; an unlocked level ends the range at the level below.
+    Returns (reach, whether the stair ended inside the tolerance)."""
+    if not zero.all_locked or step_spread(zero) > tolerance:
+        raise phase.MeasurementError("the zero-detune state is unlocked or its steps already disagree")
+    below = (abs(float(np.mean(zero.steps))), step_spread(zero))
+    for found in states:
+        mean, spread = abs(float(np.mean(found.steps))), step_spread(found)
+        if not found.all_locked:
+            return below[0], False
+        if spread > tolerance:
+            return below[0] + (tolerance - below[1]) * (mean - below[0]) / (spread - below[1]), False
+        below = (mean, spread)
+    return below[0], True
+
+
 def amplitude_spread(run, found):
     """Largest minus smallest output amplitude over their mean, in percent, in a state's window."""
     values = amplitudes(run, found.start, found.stop)
@@ -195,6 +219,14 @@ def steer(run, minus_run):
         if states[-1].all_locked:
             show([f"* the {name} side was still locked at its last level, so its reach is the stair's"])
     show([f"mirror1_deg = {max(abs(a + b) for a, b in zip(plus[0].steps, minus[0].steps)):.3f}"])
+
+    # constant progression: every step within CONSTANT_SPREAD_DEG of the others, all four locked
+    constant = {name: constant_reach(zero, states) for name, states, _ in sides}
+    show([f"constant_{name}_deg = {value:.3f}" for name, (value, _) in constant.items()] +
+         [f"constant_deg = {min(value for value, _ in constant.values()):.3f}"])
+    for name, (_, open_end) in constant.items():
+        if open_end:
+            show([f"* the {name} side's steps still agreed at its last level, so its constant reach is the stair's"])
     spreads = [amplitude_spread(side_run, furthest(states)) for _, states, side_run in sides
                if furthest(states) is not None]
     if not spreads:

@@ -211,3 +211,34 @@ def test_system_summary_gives_phases_against_out1_and_read_errors():
     assert reads[4].split()[1:3] == ["plus", "PD23"]
     assert reads[4].split()[-1] == "0.1000"
     assert lines[-1].startswith("supply power 56.60 mW")
+
+
+def test_constant_reach_interpolates_where_the_spread_reaches_six_degrees():
+    zero = steady([0.0, 0.0, 0.0])
+    states = [steady([-20.0, -21.0, -22.0]), steady([-38.0, -40.0, -42.0]), steady([-44.0, -50.0, -56.0])]
+    # mean 40 at spread 4, mean 50 at spread 12: spread 6 at mean 42.5
+    assert post.constant_reach(zero, states) == (pytest.approx(42.5), False)
+
+
+@pytest.mark.parametrize("steps", [[-36.0, -40.0, -44.0], [-44.0, -40.0, -36.0]])
+def test_constant_reach_reads_the_spread_in_either_order(steps):
+    zero = steady([0.0, 0.0, 0.0])
+    states = [steady([-20.0, -20.0, -20.0]), steady(steps)]
+    # mean 20 at spread 0, mean 40 at spread 8: spread 6 at mean 35
+    assert post.constant_reach(zero, states)[0] == pytest.approx(35.0)
+
+
+def test_constant_reach_stops_below_an_unlocked_level():
+    zero = steady([0.0, 0.0, 0.0])
+    states = [steady([-30.0, -31.0, -32.0]), steady([-40.0, -41.0, -42.0], locked=3), steady([-45.0, -45.0, -45.0])]
+    assert post.constant_reach(zero, states) == (pytest.approx(31.0), False)
+
+
+def test_constant_reach_says_when_the_stair_ended_inside_the_tolerance():
+    zero = steady([0.0, 0.0, 0.0])
+    assert post.constant_reach(zero, [steady([-30.0, -31.0, -32.0])]) == (pytest.approx(31.0), True)
+
+
+def test_constant_reach_refuses_an_unlocked_zero_state():
+    with pytest.raises(phase.MeasurementError):
+        post.constant_reach(steady([0.0, 0.0, 0.0], locked=2), [steady([-30.0, -30.0, -30.0])])
