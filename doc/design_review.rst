@@ -22,7 +22,9 @@ tunes, found B1 and K1. The plan's section on the coupling function and the band
 more reader who had no part in it, with single-element runs and a solve of the four-element chain (Q1 to Q4),
 and one element run for 16 us showed G1. The change that answered K1 and G1 (the gate bias from a
 divider, the fixed tank MIM at 10 um and the longer `steer` stair, commits 74c49dd and 056a88d) was read by one
-more reader who had no part in it, with short decks and bench runs on the schematics (R16-1 to R16-7). The table keeps each fault with the test or run that covers
+more reader who had no part in it, with short decks and bench runs on the schematics (R16-1 to R16-7). Lagging cross capacitors on the links, tried to even the steps at 40 degrees, were read by
+one more reader who had no part in them, with bench runs and short decks on the schematics (R25-1 to R25-3);
+the design did not take them up. The table keeps each fault with the test or run that covers
 it. "Open" in the last column means the covering run exists but does not yet pass, or has
 not been run at the corner that matters; the pending list carries those items.
 
@@ -552,3 +554,24 @@ not been run at the corner that matters; the pending list carries those items.
      - ratings on every return of ibias with en high
      - Not yet: as in V1.
      - Open: pending row vg_settling.
+   * - R25-1
+     - With 98 fF cross capacitors on the links the locking range fell to 1.900% at slow and 1.810% at ss,
+       1.62 V, 85 C with res and cap high (lockrange), against 2.692% without them: each link lags by about
+       31 degrees.
+     - locking range (binding)
+     - Cross capacitors not taken up; the steps at 40 degrees stay unmet (design failures, "Steps unequal at
+       40 degrees with the gates settled").
+     - `lockrange` at slow in every CI run; pending row constant_progression.
+   * - R25-2
+     - The cross capacitors' 300 um tank-to-tank runs were left out; with 7.5 fF at each end an inner tank
+       carries 15 fF and an end tank 7.5 fF, and the zero-detune steps bowed to -1.50, 0.00 and +1.49 degrees
+       at tt.
+     - zero-detune step (own row)
+     - The tried design gave each end element a dummy half run; moot, as the capacitors were not taken up.
+     - None in the product.
+   * - R25-3
+     - With the cross capacitors and ksplit = -0.05 the middle step at slow ran 1.14 times the end steps
+       (about 4 degrees of spread at 30 degrees).
+     - even steps (own row)
+     - ksplit = -0.13 was tried with them; moot, as the capacitors were not taken up.
+     - None in the product.

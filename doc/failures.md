@@ -436,3 +436,28 @@ at vtune 0 V (tune at that crossing, review run of 056a88d and `make crossings` 
 -40 C the main varactor is not far enough into inversion at vtune 0 V (review finding R16-1). Some fixed
 capacitance back or a higher vg at low supply would mend it, and both move the steering reach, so neither was
 tried in this change; the sign-off corners hold (2.327, 2.272 and 2.386 GHz, CI run of 9eafb59).
+
+## Steps unequal at 40 degrees with the gates settled (open)
+With every stair level read at the varactor gates' steady state, the three steps at tt agree within 6 degrees
+only up to a mean step of 35.07 degrees, although the smallest step reaches 43.1 (45.7, 40.8 and 36.3 degrees
+at 0.17 V of outer detune, `steer` at commit c4a96d1, schematic). The sines of the steps are linear along the
+chain, so both inner elements sit below the mean of the outer ones by an amount that grows as 1 - cos of the
+step. Every link moves both of its tanks by such an even term, and the inner elements collect it from two
+links and the end ones from one. Three attempts at that term are recorded (design runs of `steer` and
+`lockrange` on copies of commit c4a96d1 with only the named parts changed, schematic):
+- The 20 fF lead MIMs taken off the coupling halves read 34.65 degrees at tt, so the links' own lead is not
+  the cause.
+- A differential MIM across each link's middle nodes, 35 or 50 fF from each core, lags the link. It read
+  36.07 and 40.59 degrees at tt, but it shunts the resistive coupling, and with 50 fF the array unlocked at
+  0.17 V with a steering reach of 37.6 degrees.
+- Lagging cross capacitors from p of each element to n of the next, with the tank trims cut so that every
+  tank kept its capacitance, read 38.06, 40.26, 42.29 and 44.41 degrees at tt with 32, 50, 72 and 98 fF. With
+  98 fF, a half run of wire on each end and ksplit = -0.13 the constant reach was 46.36, 49.66 and 44.94
+  degrees at tt, slow and fast and the steering reach 43.93, 47.47 and 43.99. The locking range at slow then
+  fell to 1.948% (2.692% without them), and so did every variant tried at slow: 98 fF with ksplit -0.05 or
+  -0.13, with 54 fF lead MIMs, or 72 fF cross capacitors (1.900 to 1.948%). At ss, 1.62 V, 85 C with res and
+  cap high a review run read 1.810%. The 98 fF cross capacitors lag each link by about 31 degrees at tt (1.5 mS
+  against the halves' 2.5 mS), so only cos of that holds the array.
+The cross capacitors would need stronger resistive links beside them to keep 2% at slow, and the halves are at
+the generator's shortest length, so the shipped design keeps its resistive links and the row
+constant_progression stays unmet with its best figure.
