@@ -1,8 +1,10 @@
 # Ebesync
 
 Ebesync is a 2.4 GHz array of four coupled differential LC VCOs on SKY130 for the transmit side of a
-phased-array radio. Detuning the two outer elements in opposite directions steers a constant phase
-progression across the four outputs while all four stay locked. Each element is a cross-coupled NMOS
+phased-array radio. Detuning the two outer elements in opposite directions steers a phase progression
+across the four outputs while all four stay locked. The three steps stay within 6 degrees of each other only
+up to a mean step of about 35 degrees at tt and slow (40.2 at fast), short of the 40 degrees that the
+progression is meant to hold, so beyond that the progression is not constant (see Results). Each element is a cross-coupled NMOS
 pair with an NMOS tail, tuned by inversion-mode nfet_01v8 varactors, and carries a split detune varactor so
 that the common-mode part of the outer detuning moves all four elements alike. A resistive res_high_po
 network couples neighbours, a source follower drives each output, a quadrature passive-mixer detector reads
@@ -34,7 +36,7 @@ SystemVerilog test sequencer.
 | ibias | in | 50 uA | into the bias master |
 | vtune | in | 0 to 1.8 V | common tune |
 | vdet1, vdet4 | in | 0 to vdd | zero detune at vdetc = vdd - 1.18 V |
-| out1p to out4n | out | about 0.4 V peak a side | 100 fF load each |
+| out1p to out4n | out | 0.250 V peak a side at tt, 0.225 at slow, 0.269 at fast | 100 fF load each and the detector ports; band centre, zero detune (`steer`'s zero state, CI run of 71063a8, schematic) |
 | tp | out | 0 to vdd | test pin, 5 pF // 1 Mohm tester channel |
 | clk, rst_n, start | in | 0 or vdd | tester, 50 MHz clock |
 | sample, done | out | 0 or vdd | tester |
@@ -48,20 +50,28 @@ inside a run, because the varactor gates keep part of any move for about 6 us. W
 frequency sits up to 2% from the array's, so `uniform` also retunes on the array's own frequency between its
 detune trials. `tune` alone sweeps 0 to 1.8 V. The tunes found were 0.405, 0.387 and 0.397 V at tt, slow
 and fast, and at zero detune every array bench ran within 0.1% of 2.44 GHz. `steer` runs each sign of its
-stair from DC, to 0.40 V of outer detune in nine levels.
+stair from DC, to 0.40 V of outer detune in nine levels of 200 ns. The varactor gates reach vg only through
+0.54 Mohm and would keep part of every level for about 6 us, so the bench reads each level at the gates'
+steady state. For each level's first 130 ns (and the start-up) ngspice's `alter` cuts the eight gate
+resistors' bodies to 3 kohm, which brings the gates' mean to vg within about 43 ns, and the drawn resistors
+then run for the last 70 ns, whose final 50 ns are read. A review deck that held the gates at their mean
+through 3 kohm and 10 uH, which does not load the swing, read the steps at 0.17 V at tt within 0.46 degrees
+of the bench.
 
 Every figure below comes from the schematic (no layout is drawn yet); the model is not built yet. Unless the
-last column says otherwise, it was printed by the `.ci/run` of commit 9eafb59 on a clean clone. The commits
+last column says otherwise, it was printed by the `.ci/run` of commit 9eafb59 on a clean clone, and the
+`.ci/run` of commit 71063a8 printed the same figures for every row whose bench did not change. The commits
 after it change only documents, the pending reasons, the crossings' configuration and the form of `steer`'s
 post, whose printed figures were checked unchanged on two design runs. `signoff/pending` lists what is not
 met, with its best figure.
 
 | figure | limit | tt | slow | fast | bench, commit |
 |---|---|---|---|---|---|
-| steering reach, smallest adjacent step at the furthest locked level | at least 40 deg | 43.28 | 45.75 | 42.40 | `steer`, CI 9eafb59 |
-| amplitude spread of the four outputs at that level, (max - min) / mean | stated | 31.8% | 27.7% | 32.3% | `steer`, CI 9eafb59 |
-| amplitude spread at the locked level nearest 40 deg (its mean step) | within about 10% (plan) | 5.0% (37.6) | 4.7% (38.8) | 6.1% (36.9) | `steer`, CI 9eafb59 |
-| largest difference of the two signs' first levels from mirrored | stated | 0.017 | 0.230 | 0.052 | `steer`, CI 9eafb59 |
+| steering reach, smallest adjacent step at the furthest locked level (the three steps there are not equal: 79.3, 51.7 and 43.1 deg at tt, 78.3, 55.5 and 45.5 at slow, 74.8, 57.8 and 42.4 at fast) | at least 40 deg | 43.14 | 45.46 | 42.43 | `steer`, CI 71063a8 |
+| constant-progression reach, largest mean step up to which the three steps agree within 6 deg, all locked, gates at their steady state, worse sign | at least 40 deg (own, not met at tt, slow) | 35.07 | 35.83 | 40.21 | `steer`, CI 71063a8 |
+| amplitude spread of the four outputs at the furthest locked level, (max - min) / mean | stated | 28.8% | 22.0% | 36.9% | `steer`, CI 71063a8 |
+| amplitude spread at the locked level nearest 40 deg (its mean step) | within about 10% (plan) | 6.8% (40.9) | 5.4% (42.9) | 7.4% (39.0) | `steer`, CI 71063a8 |
+| largest difference of the two signs' first levels from mirrored | stated | 0.023 | 0.218 | 0.089 | `steer`, CI 71063a8 |
 | largest zero-detune step, vtune 0, 0.9 and 1.8 V, both kicks | at most 1 deg (own) | 0.005 | 0.004 | 0.007 | `tune`, CI 9eafb59 |
 | locked frequency at vtune 0 V | at most 2.40 GHz | 2.327 | 2.272 | 2.386 | `tune`, CI 9eafb59 |
 | locked frequency at vtune 1.8 V | at least 2.48 GHz | 2.696 | 2.611 | 2.778 | `tune`, CI 9eafb59 |
@@ -82,7 +92,13 @@ met, with its best figure.
 | gate-bias phase-noise term of the array at 1 MHz | at most -124 dBc/Hz (own) | -125.07 | -125.02 | -126.43 | `gate_noise`, design runs of 056a88d |
 
 The fixed tank MIM is sized so that 2.44 GHz falls where the steering reach is best over the three corners,
-and with it steering and the locking range are met at every corner. The links' amplitude term is not out: K
+and with it the steering row and the locking range are met at every corner. The progression is not constant
+at 40 degrees, though. With the gates at their steady state the sines of the three steps are linear along the
+chain, because both inner elements fall behind the outer ones by an even term of each link that they collect
+twice, and the three steps agree within 6 degrees only up to 35.07 degrees at tt and 35.83 at slow (row
+constant_progression, pending). Lagging cross capacitors on the links mended the steps at every corner but
+took the locking range at slow below 2% (design failures, "Steps unequal at 40 degrees with the gates
+settled"), so the links stay resistive. The links' amplitude term is not out: K
 read within 180 ns of enable is -0.013 to -0.027, mostly the varactor gates' rectified offset behind their
 0.54 Mohm, so the steps still grade along the chain and the steps at 30 degrees spread by 3.3 to 3.5 degrees
 at tt and slow. The production test at 40 degrees has a figure at every corner. `make crossings` was run on
@@ -278,7 +294,7 @@ work sharing the cores).
 
 ## Simulation cost
 
-The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores for the whole `.ci/run`. ngspice's time
+The budget is 220 CPU-minutes and 30 minutes of wall time on 8 cores for the whole `.ci/run`. ngspice's time
 per Newton iteration follows the device count, so the readout is kept lean (156 MOSFETs) and the sequencer's
 outputs are replayed from Icarus rather than co-simulated. CPU time per run on the design machine, user plus
 system, from `/usr/bin/time` around `signoff sim ... --schematic` at tt with other runs sharing the cores, at
@@ -290,7 +306,7 @@ commits a38d624 to 514d5c0 (every array bench includes its tune search of one or
 | `system`, 1.72 us in test mode | 3 | 4.7 |
 | `prodtest`, one to three 240 ns trials with test off, then the 1.72 us read sequence | 9 | 6.0 at 30 deg |
 | `lockrange`, one element, then two stairs | 3 | 5.7 |
-| `steer`, two runs of 1.01 us with test off, one a sign | 3 | not timed alone since the stair was split; 3.0 to 3.1 for the single 1.28 us run before |
+| `steer`, two runs of 2.05 us with test off, one a sign, side by side | 3 | 30.8 at tt for both runs and the tune search (design run of c4a96d1 with nine other runs sharing the cores) |
 | `coupling`, six runs of one, two or four elements | 3 | 2.76 to 3.02 (printed by the bench, CI 9eafb59) |
 | `tune`, two runs of 420 ns (no tune search) | 3 | 2.5 (commit 6f11605) |
 | `uniform`, 16 mismatch samples at tt, one or two array trials each | 16 | 1.9 a sample, eight at a time |
@@ -300,11 +316,12 @@ commits a38d624 to 514d5c0 (every array bench includes its tune search of one or
 | `standby`, 64 us of the array at a 5 ns step | 3 | 0.45 |
 | `seq` | 1 | under 0.1 |
 
-The `.ci/run` of commit 9eafb59 on a clean clone, with an empty HOME, on this 8-core machine took 1225 s of
-wall time and 156.2 CPU-minutes (user plus system of its children, as `times` printed them) and ended SIGNOFF
-OPEN with exit status 0, within the budget of 200 CPU-minutes and 30 minutes. One run of another job shared
-the cores for its first minutes. The `.ci/run` of e67b0a0 before it took 1780 s and 182.6 CPU-minutes with
-runs of the block bench `settle` sharing the cores.
+The `.ci/run` of commit 71063a8 on a clean clone, with an empty HOME, on this 8-core machine took 3661 s of
+wall time and 470.1 CPU-minutes (user plus system of its children, as `times` printed them) and ended SIGNOFF
+OPEN with exit status 0. That is over the budget of 220 CPU-minutes and 30 minutes (pending row ci_budget).
+`steer` now simulates 4.1 us a corner instead of 2.0, but every other bench also ran slower than in the
+`.ci/run` of 9eafb59 (1225 s and 156.2 CPU-minutes), the `uniform` samples 4 to 10 minutes each, and the two
+causes were not separated.
 
 ## Commands
 
