@@ -60,7 +60,8 @@ stop when time = 1980n
 run
 let want = 180n
 let late = abs(time[length(time)-1] - want)
-repeat 9
+let pass = 1
+repeat 10
   alter r.xdut.x1.xcore.xrgp.rbody resistance = $&rp1
   alter r.xdut.x1.xcore.xrgn.rbody resistance = $&rn1
   alter r.xdut.x2.xcore.xrgp.rbody resistance = $&rp2
@@ -75,25 +76,19 @@ repeat 9
   if miss > late
     let late = miss
   end
-  foreach gate $gates
-    alter $gate resistance = 3000
+  if pass < 10
+    foreach gate $gates
+      alter $gate resistance = 3000
+    end
+    resume
+    let want = want + 130n
+    let miss = abs(time[length(time)-1] - want)
+    if miss > late
+      let late = miss
+    end
   end
-  resume
-  let want = want + 130n
-  let miss = abs(time[length(time)-1] - want)
-  if miss > late
-    let late = miss
-  end
+  let pass = pass + 1
 end
-alter r.xdut.x1.xcore.xrgp.rbody resistance = $&rp1
-alter r.xdut.x1.xcore.xrgn.rbody resistance = $&rn1
-alter r.xdut.x2.xcore.xrgp.rbody resistance = $&rp2
-alter r.xdut.x2.xcore.xrgn.rbody resistance = $&rn2
-alter r.xdut.x3.xcore.xrgp.rbody resistance = $&rp3
-alter r.xdut.x3.xcore.xrgn.rbody resistance = $&rn3
-alter r.xdut.x4.xcore.xrgp.rbody resistance = $&rp4
-alter r.xdut.x4.xcore.xrgn.rbody resistance = $&rn4
-resume
 * how far the last gate switch landed from its time; band.py fails the run beyond 1 ps
 let gate_switch_miss_ps = late * 1e12
 print gate_switch_miss_ps

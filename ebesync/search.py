@@ -155,7 +155,7 @@ def uniform(bench):
     steps = state.steps
     post.show([f"amp{index}_vpk = {value:.4f}" for index, value in enumerate(amplitudes, 1)])
     post.show([f"dv_mv = {dv * 1e3:.3f}", f"trials = {bench.last_trial.removeprefix('trial')}",
-               f"spread_deg = {max(steps) - min(steps):.3f}", f"mean_deg = {abs(np.mean(steps)):.3f}"])
+               f"spread_deg = {post.step_spread(state):.3f}", f"mean_deg = {abs(np.mean(steps)):.3f}"])
 
 
 # free-running detune sweep of one element, and the array's stairs
