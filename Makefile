@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ebesync.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test blocks bench crossings mismatch clean
+.PHONY: all netlists rtl test blocks bench crossings mismatch powerup clean
 
 all: netlists rtl build/kick.inc build/seq_replay.inc
 
@@ -57,6 +57,10 @@ crossings: all
 mismatch: all
 	signoff sim $(CONFIG) uniform --corner tt --schematic --samples 64 -j 2 --out build/mismatch
 	python3 -m ebesync.post mismatch build/mismatch/spec/values.csv
+
+# the supply and ibias ramped up from zero ahead of the en edge, and with en tied to the supply, at slow (long)
+powerup: all
+	signoff sim benches/blocks.toml powerup --corner slow --schematic --out build/powerup
 
 clean:
 	rm -rf build

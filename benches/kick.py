@@ -2,7 +2,7 @@
 """Writes the seeded tank-noise streams of the array benches as PWL sources: python3 benches/kick.py OUT.
 
 Every step of a stream is a breakpoint, so the streams stop after 32 ns, which covers the latest enable of any
-bench (startup, 20 ns) plus its 10 ns kick.
+bench (startup, 20 ns) plus its 10 ns kick. A bench that enables later delays them by kick_delay.
 """
 
 import sys
@@ -23,7 +23,7 @@ def main(path):
         values = generator.standard_normal(len(times))
         values[-1] = 0.0
         points = " ".join(f"{time:.4e} {value:.4f}" for time, value in zip(times, values))
-        lines.append(f"Vn{stream} n{stream} 0 pwl(0 0 {points})")
+        lines.append(f"Vn{stream} n{stream} 0 pwl(0 0 {points}) td={{kick_delay}}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -110,6 +110,13 @@ DECKS = {
     "system": ("benches/system.sp", lambda run: run.state(post.reads(run)[0][2][1])),
     "startup": ("benches/startup.sp", lambda run: run.state(run.time[-1])),
     "standby": ("benches/standby.sp", None),
+    "powerup": ("benches/powerup.sp", None),
+}
+# why a deck bench has no band-centre check
+NO_CHECK = {
+    "standby": "the array is disabled through this bench's windows, so it has no frequency to check",
+    "powerup": "the varactor gates are still returning from the supply ramp when the run ends, so the carrier is "
+               "not checked against the band-centre window",
 }
 
 
@@ -139,8 +146,8 @@ def run_deck(bench_name):
         text = bench.run("run")
     # figures the deck printed itself
     post.show([f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match])
-    if zero_state is None:
-        post.show(["* the array is disabled through this bench's windows, so it has no frequency to check"])
+    if bench_name not in post.EXTRA:
+        post.show([f"* {NO_CHECK[bench_name]}"])
         return
     run = post.Run(bench.folder, extra=post.EXTRA[bench_name])
     if bench_name == "steer":
@@ -148,6 +155,9 @@ def run_deck(bench_name):
                                  deck="run_minus.sp"))
     else:
         getattr(post, bench_name)(run)
+    if zero_state is None:
+        post.show([f"* {NO_CHECK[bench_name]}"])
+        return
     check(zero_state(run).common)
 
 

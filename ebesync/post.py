@@ -92,14 +92,20 @@ def pulses(time, signal, level):
 
 def envelope(time, signal, period):
     """Peak of |signal| in consecutive windows of one period, at each window's end."""
-    stops, peaks = [], []
+    starts = []
     start = time[0]
     while start + period <= time[-1]:
-        inside = (time >= start) & (time < start + period)
-        if inside.any():
-            stops.append(start + period)
-            peaks.append(float(np.max(np.abs(signal[inside]))))
+        starts.append(start)
         start += period
+    starts = np.array(starts)
+    firsts = np.searchsorted(time, starts, side="left")
+    lasts = np.searchsorted(time, starts + period, side="left")
+    magnitude = np.abs(signal)
+    stops, peaks = [], []
+    for start, first, last in zip(starts, firsts, lasts):
+        if last > first:
+            stops.append(start + period)
+            peaks.append(float(np.max(magnitude[first:last])))
     if len(peaks) < 10:
         raise phase.MeasurementError("run too short for an amplitude envelope")
     return np.array(stops), np.array(peaks)
@@ -382,6 +388,74 @@ def startup_case(run, prefix):
     return max(t90s), min(amplitudes), tlock
 
 
+def gate_decay(time, offset, start, stop):
+    """Time constant and the offset at start of the gates' return to vg over [start, stop], fitted as one
+    exponential to the log of the offset."""
+    inside = (time >= start) & (time <= stop)
+    values = offset[inside]
+    if inside.sum() < 100 or np.any(values * values[0] <= 0) or np.min(np.abs(values)) < 1e-3:
+        raise phase.MeasurementError("the gates' offset does not decay as one exponential over the wait")
+    slope, intercept = np.polyfit(time[inside] - start, np.log(np.abs(values)), 1)
+    if slope >= 0:
+        raise phase.MeasurementError("the gates' offset grows over the wait")
+    return -1.0 / slope, float(np.sign(values[0]) * np.exp(intercept))
+
+
+def powerup(run):
+    """The supply and ibias ramped up from zero: en raised after a wait (the startup figures from its edge,
+    and the varactor gates' return to vg), then en tied to the supply."""
+    t_ramp, t_en = need(run.params, "t_ramp"), need(run.params, "t_en")
+    time = run.time
+    show(["* powerup: en raised after the wait"])
+    final_rail = run.average("rail", time[-1] - 50e-9, time[-1])
+    at_en = run.average("rail", t_en - 20e-9, t_en)
+    # vg drops as the bias current comes up, so the gates' decay is fitted from the bias being up to the en edge
+    away = np.nonzero((np.abs(run.waves["rail"] / at_en - 1) > 0.01) & (time < t_en))[0]
+    if not len(away) or time[away[-1]] >= t_en - 1e-6:
+        raise phase.MeasurementError("the bias rail is not within 1% of its value 1 us ahead of the en edge")
+    t_bias = float(time[away[-1] + 1])
+    tau, offset = gate_decay(time, run.waves["gates"], t_bias, t_en - 20e-9)
+    lines = [f"wait_us = {1e6 * (t_en - t_ramp):.3f}",
+             f"bias_within_1pct_us = {1e6 * (t_bias - t_ramp):.3f}",
+             f"rail_at_en_pct = {100 * (at_en / final_rail - 1):.4f}",
+             f"gate_offset_bias_up_mv = {1e3 * offset:.2f}",
+             f"gate_tau_en_low_us = {1e6 * tau:.3f}",
+             f"gate_offset_en_mv = {1e3 * run.average('gates', t_en - 20e-9, t_en):.2f}",
+             f"gate_offset_end_mv = {1e3 * run.average('gates', time[-1] - 50e-9, time[-1]):.2f}"]
+    # The carrier follows the gates. Its slope on them over the run after en, and the decay fitted with en low,
+    # give the time after the supply is up at which the carrier comes within 0.1% (extrapolated: with en high
+    # the benches' integration does not hold the gates' charge, so their decay is not read there).
+    early, late = run.state(t_en + 2 * phase.LOCK_WINDOW + 100e-9), run.state(time[-1])
+    gate_early = run.average("gates", t_en + 100e-9 + phase.LOCK_WINDOW, t_en + 100e-9 + 2 * phase.LOCK_WINDOW)
+    gate_late = run.average("gates", time[-1] - phase.LOCK_WINDOW, time[-1])
+    kv = (late.common - early.common) / (gate_late - gate_early)
+    settle = t_bias - t_ramp + tau * np.log(abs(kv * offset) / (1e-3 * late.common))
+    lines += [f"f_after_en_ghz = {early.common / 1e9:.5f}", f"f_end_ghz = {late.common / 1e9:.5f}",
+              f"kv_gates_mhz_per_v = {kv / 1e6:.1f}", f"carrier_within_0p1pct_us = {1e6 * settle:.2f}"]
+    show(lines)
+    t90, amp, tlock = startup_case(run, "")
+    show([f"t90_ns = {t90:.3f}", f"amp_vpk = {amp:.4f}", f"tlock_ns = {tlock:.3f}"])
+
+    show(["* powerup: en tied to the supply"])
+    tied = Run(run.folder, extra=run.extra, waves="waves_tied.txt")
+    end = tied.time[-1]
+    state = tied.state(end)
+    period = 1.0 / state.common
+    lines = [f"tied_rail_end_pct = {100 * (tied.average('rail', end - 50e-9, end) / final_rail - 1):.4f}"]
+    starts, reaches = [], []
+    for index in range(1, 5):
+        stops, peaks = envelope(tied.time, tied.waves[f"tank{index}"], period)
+        final = float(np.mean(peaks[stops > end - 50e-9]))
+        starts.append(stops[np.nonzero(peaks >= 0.1 * final)[0][0]])
+        reaches.append(stops[np.nonzero(peaks >= 0.9 * final)[0][0]])
+        lines.append(f"tied_amp{index}_vpk = {final:.4f}")
+    lines += [f"tied_start_us = {1e6 * (min(starts) - t_ramp):.3f}", f"tied_t90_us = {1e6 * (max(reaches) - t_ramp):.3f}",
+              f"tied_f_end_ghz = {state.common / 1e9:.5f}",
+              f"tied_gate_offset_end_mv = {1e3 * tied.average('gates', end - 50e-9, end):.2f}"]
+    show(lines)
+    show([f"tied_tlock_us = {1e-3 * lock_time(tied, t_ramp):.3f}"])
+
+
 def lock_time(run, t_en, step=5e-9):
     """Time after enable from which every 50 ns window to the end of the run shows all four locked."""
     stops = np.arange(run.time[-1], t_en + phase.LOCK_WINDOW, -step)
@@ -431,6 +505,7 @@ EXTRA = {
     "steer": [],
     "system": ["tp", "pd12", "pd23", "pd34", "sample", "done", "sel0", "sel1", "mux_en", "supply"],
     "startup": ["rail", "tank1", "tank2", "tank3", "tank4"],
+    "powerup": ["rail", "tank1", "tank2", "tank3", "tank4", "gates", "supply_in"],
     "stepcheck": [],
 }
 

@@ -242,3 +242,30 @@ def test_constant_reach_says_when_the_stair_ended_inside_the_tolerance():
 def test_constant_reach_refuses_an_unlocked_zero_state():
     with pytest.raises(phase.MeasurementError):
         post.constant_reach(steady([0.0, 0.0, 0.0], locked=2), [steady([-30.0, -30.0, -30.0])])
+
+
+def test_gate_decay_reads_a_known_exponential():
+    time = np.linspace(0.0, 8e-6, 4001)
+    offset = 0.36 * np.exp(-(time - 1e-6) / 6e-6)
+    tau, start = post.gate_decay(time, offset, 1e-6, 7e-6)
+    assert tau == pytest.approx(6e-6, rel=1e-6)
+    assert start == pytest.approx(0.36, rel=1e-6)
+
+
+def test_gate_decay_keeps_the_sign_of_a_negative_offset():
+    time = np.linspace(0.0, 8e-6, 4001)
+    tau, start = post.gate_decay(time, -0.2 * np.exp(-time / 5e-6), 0.0, 6e-6)
+    assert tau == pytest.approx(5e-6, rel=1e-6)
+    assert start == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_gate_decay_refuses_an_offset_that_crosses_zero():
+    time = np.linspace(0.0, 8e-6, 4001)
+    with pytest.raises(phase.MeasurementError):
+        post.gate_decay(time, 0.1 * np.exp(-time / 6e-6) - 0.05, 0.0, 7e-6)
+
+
+def test_gate_decay_refuses_a_growing_offset():
+    time = np.linspace(0.0, 8e-6, 4001)
+    with pytest.raises(phase.MeasurementError):
+        post.gate_decay(time, 0.01 * np.exp(time / 6e-6), 0.0, 7e-6)
