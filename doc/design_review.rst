@@ -24,7 +24,7 @@ and one element run for 16 us showed G1. The change that answered K1 and G1 (the
 divider, the fixed tank MIM at 10 um and the longer `steer` stair, commits 74c49dd and 056a88d) was read by one
 more reader who had no part in it, with short decks and bench runs on the schematics (R16-1 to R16-7). Lagging cross capacitors on the links, tried to even the steps at 40 degrees, were read by
 one more reader who had no part in them, with bench runs and short decks on the schematics (R25-1 to R25-3);
-the design did not take them up. The table keeps each fault with the test or run that covers
+the design did not take them up. A run with the supply and ibias ramped up from zero showed R26-1. The table keeps each fault with the test or run that covers
 it. "Open" in the last column means the covering run exists but does not yet pass, or has
 not been run at the corner that matters; the pending list carries those items.
 
@@ -575,3 +575,9 @@ not been run at the corner that matters; the pending list carries those items.
      - even steps (own row)
      - ksplit = -0.13 was tried with them; moot, as the capacitors were not taken up.
      - None in the product.
+   * - R26-1
+     - A 1 us ramp of vdd and ibias at slow leaves the varactor gates 0.35 V above vg. The carrier starts
+       6.7% low, within 0.1% after 41 us.
+     - power-up carrier
+     - None, stated in the pin table's en row.
+     - `make powerup`

@@ -31,7 +31,7 @@ SystemVerilog test sequencer.
 | pin | direction | range | note |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | |
-| en | in | 0 or vdd | high enables the four tails |
+| en | in | 0 or vdd | high enables the four tails. With vdd and ibias ramped up together from zero in 1 us at slow, en raised 6 us after the ramp meets row 4 (8.8 ns to 90%, 0.923 V, locked at 60 ns), and the bias is within 1% 1.9 us after the ramp. The ramp leaves the varactor gates 0.35 V above vg, so the carrier starts 6.7% low (2.270 GHz against the 2.434 of `startup`) and comes within 0.1% about 41 us after the supply is up, extrapolated from the gates' 8.5 us decay with en low. With en tied to vdd the array starts as the bias comes up, 0.7 us after the ramp, and is locked as it starts. It has then no start edge for row 4 to time, runs at 0.84 V and 2.193 GHz 2 us after the ramp, and its carrier settles as after an en edge (`powerup`, design run of 56dfef0, schematic) |
 | test_en | in | 0 or vdd | with en high, powers the detector ports for a reading (test mode) |
 | ibias | in | 50 uA | into the bias master |
 | vtune | in | 0 to 1.8 V | common tune |
@@ -332,6 +332,7 @@ causes were not separated.
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
 | `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test, `settle`: one element at the band centre for 3 us in six integration settings, and `gate_noise`: the gate bias's phase-noise term at 1 MHz) |
 | `make crossings` | `tune`, `startup`, `steer` and `coupling` at ff, 1.62 V, 85 C, at ss, 1.62 V, -40 C with res and cap low, and at ff, 1.98 V, 85 C with res and cap high, then `lockrange` at ss, 1.62 V, 85 C with res and cap high (the corners are in `benches/crossings.toml`), two runs at a time |
+| `make powerup` | the supply and ibias ramped up from zero over 1 us at slow, en raised 6 us later and then en tied to the supply: the start-up figures from the en edge, the bias's and the varactor gates' settling and the carrier's, about 45 CPU-minutes (not in CI) |
 | `make mismatch` | `uniform` at tt over 64 mismatch samples, two at a time, then the worst spread and its sigma |
 
 ## Required tools
