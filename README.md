@@ -318,7 +318,9 @@ commits a38d624 to 514d5c0 (every array bench includes its tune search of one or
 
 The `.ci/run` of commit 71063a8 on a clean clone, with an empty HOME, on this 8-core machine took 3661 s of
 wall time and 470.1 CPU-minutes (user plus system of its children, as `times` printed them) and ended SIGNOFF
-OPEN with exit status 0. That is over the budget of 220 CPU-minutes and 30 minutes (pending row ci_budget).
+OPEN with exit status 0. The `.ci/run` of commit 1ac8671, on a clean clone beside the shared documents, took
+3904 s and 499.9 CPU-minutes (user plus system from `time`) and also ended SIGNOFF OPEN with exit status 0.
+Both are over the budget of 220 CPU-minutes and 30 minutes (pending row ci_budget).
 `steer` now simulates 4.1 us a corner instead of 2.0, but every other bench also ran slower than in the
 `.ci/run` of 9eafb59 (1225 s and 156.2 CPU-minutes), the `uniform` samples 4 to 10 minutes each, and the two
 causes were not separated.
