@@ -4,7 +4,7 @@
 .param vdetc='vdd-1.18'
 * Tank noise for start-up: 4kT/Rp with Rp = 610 ohm is 2.7e-23 A^2/Hz, which a
 * random current held for 20 ps matches at 0.82 uA rms. Seeded, so runs repeat.
-.param kick_rms=0.82u kick_share=0 kick_pol3=1 kick_delay=0
+.param kick_rms=0.82u kick_share=0 kick_pol3=1
 
 * supply and ground through the package
 Vsupply vbat 0 {vdd}

@@ -1,7 +1,7 @@
 * one element alone with its bias, sources and loads as in the array, for free-running frequency
 .include spice/ebesync.spice
 
-.param vdetc='vdd-1.18' kick_rms=0.82u kick_delay=0 test_on=0
+.param vdetc='vdd-1.18' kick_rms=0.82u test_on=0
 
 * supply and ground through the package
 Vsupply vbat 0 {vdd}

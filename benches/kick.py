@@ -18,7 +18,7 @@ SEED = 2441
 def main(path):
     generator = np.random.default_rng(SEED)
     times = np.arange(0.0, LENGTH + STEP / 2, STEP) + 5e-12
-    lines = ["* seeded unit-variance noise streams n1 to n4, written by benches/kick.py"]
+    lines = ["* seeded unit-variance noise streams n1 to n4, written by benches/kick.py", ".param kick_delay=0"]
     for stream in range(1, STREAMS + 1):
         values = generator.standard_normal(len(times))
         values[-1] = 0.0

@@ -146,15 +146,13 @@ def run_deck(bench_name):
         text = bench.run("run")
     # figures the deck printed itself
     post.show([f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match])
-    if bench_name not in post.EXTRA:
-        post.show([f"* {NO_CHECK[bench_name]}"])
-        return
-    run = post.Run(bench.folder, extra=post.EXTRA[bench_name])
-    if bench_name == "steer":
-        post.steer(run, post.Run(bench.folder, extra=post.EXTRA[bench_name], waves="waves_minus.txt",
-                                 deck="run_minus.sp"))
-    else:
-        getattr(post, bench_name)(run)
+    if bench_name in post.EXTRA:
+        run = post.Run(bench.folder, extra=post.EXTRA[bench_name])
+        if bench_name == "steer":
+            post.steer(run, post.Run(bench.folder, extra=post.EXTRA[bench_name], waves="waves_minus.txt",
+                                     deck="run_minus.sp"))
+        else:
+            getattr(post, bench_name)(run)
     if zero_state is None:
         post.show([f"* {NO_CHECK[bench_name]}"])
         return

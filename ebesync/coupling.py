@@ -34,7 +34,7 @@ TAP = "sky130_fd_pr__res_high_po W=1.41 L=1.41 mult=1 m=1"
 
 COMMON = """
 .include {root}/spice/ebesync.spice
-.param vdetc='vdd-1.18' kick_rms=0.82u kick_delay=0
+.param vdetc='vdd-1.18' kick_rms=0.82u
 
 * ideal supply, enable, test enable and tune sources, each reaching every unit through its own package or
 * buffer resistance
