@@ -319,7 +319,8 @@ commits a38d624 to 514d5c0 (every array bench includes its tune search of one or
 The `.ci/run` of commit 71063a8 on a clean clone, with an empty HOME, on this 8-core machine took 3661 s of
 wall time and 470.1 CPU-minutes (user plus system of its children, as `times` printed them) and ended SIGNOFF
 OPEN with exit status 0. The `.ci/run` of commit 1ac8671, on a clean clone beside the shared documents, took
-3904 s and 499.9 CPU-minutes (user plus system from `time`) and also ended SIGNOFF OPEN with exit status 0.
+3904 s and 499.9 CPU-minutes (user plus system from `time`), and that of 1d23d1d took 3999 s and 514.7
+CPU-minutes. Both also ended SIGNOFF OPEN with exit status 0.
 Both are over the budget of 220 CPU-minutes and 30 minutes (pending row ci_budget).
 `steer` now simulates 4.1 us a corner instead of 2.0, but every other bench also ran slower than in the
 `.ci/run` of 9eafb59 (1225 s and 156.2 CPU-minutes), the `uniform` samples 4 to 10 minutes each, and the two
@@ -334,7 +335,7 @@ causes were not separated.
 | `make test` | unit tests, netlists and the sequencer from source, then `signoff run` on every configuration in `signoff/` |
 | `make blocks CORNER=tt` | the block benches of the design review (element tuning, detector duty and law, the law with the inputs the array gives it, mux settling, sequencer drive, time-step check, the detector's current outside test, `settle`: one element at the band centre for 3 us in six integration settings, and `gate_noise`: the gate bias's phase-noise term at 1 MHz) |
 | `make crossings` | `tune`, `startup`, `steer` and `coupling` at ff, 1.62 V, 85 C, at ss, 1.62 V, -40 C with res and cap low, and at ff, 1.98 V, 85 C with res and cap high, then `lockrange` at ss, 1.62 V, 85 C with res and cap high (the corners are in `benches/crossings.toml`), two runs at a time |
-| `make powerup` | the supply and ibias ramped up from zero over 1 us at slow, en raised 6 us later and then en tied to the supply: the start-up figures from the en edge, the bias's and the varactor gates' settling and the carrier's, about 45 CPU-minutes (not in CI) |
+| `make powerup` | the supply and ibias ramped up from zero over 1 us at slow, en raised 6 us later and then en tied to the supply: the start-up figures from the en edge, the bias's and the varactor gates' settling and the carrier's, 44.2 CPU-minutes in its design run of 56dfef0 (not in CI) |
 | `make mismatch` | `uniform` at tt over 64 mismatch samples, two at a time, then the worst spread and its sigma |
 
 ## Required tools
